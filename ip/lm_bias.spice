@@ -1,0 +1,73 @@
+* lm_bias: reference mirrors, VE reference and the VE/rppd current
+*
+* vbase and ve are the two ends of the stage-1 base replica, which is placed
+* in lm_stage1. VE = VBE(q3) + I_ptat * R2, so ve is flat in temperature when
+* I_ptat * R2 is about 0.55 V. pve carries VE/rppd, pptat the PTAT current.
+* Kit MOS junction areas come from the kit subcircuit (as = 0 means computed
+* from ng).
+
+.subckt lm_bias vcc gnd iref vbase ve pve nve nls pptat dump ibinj ibservo
+
+* iref diode and its sinks
+XMnref  iref iref gnd gnd sg13_hv_nmos w=10u l=4u      ; 10 uA at about 0.95 V
+XMnsi   ibinj iref gnd gnd sg13_hv_nmos w=10u l=4u      ; 10 uA to lm_inj
+XMnss   ibservo iref gnd gnd sg13_hv_nmos w=10u l=4u    ; 10 uA to lm_servo
+XMnpi   pin iref gnd gnd sg13_hv_nmos w=10u l=4u        ; 10 uA feed for the delta-VBE cell
+
+* delta-VBE cell, qa at 10 uA against eight units under R1
+XMpin   pin pin vcc vcc sg13_hv_pmos w=100u l=10u ng=10     ; 1 uA/sq; L = 10 um on the PTAT side for supply rejection
+XMpa    qa pin vcc vcc sg13_hv_pmos w=100u l=10u ng=10
+XQa     qa qa gnd gnd npn13G2 Nx=1
+XQb1    qb qa eb gnd npn13G2 Nx=1
+XQb2    qb qa eb gnd npn13G2 Nx=1
+XQb3    qb qa eb gnd npn13G2 Nx=1
+XQb4    qb qa eb gnd npn13G2 Nx=1
+XQb5    qb qa eb gnd npn13G2 Nx=1
+XQb6    qb qa eb gnd npn13G2 Nx=1
+XQb7    qb qa eb gnd npn13G2 Nx=1
+XQb8    qb qa eb gnd npn13G2 Nx=1
+XR1     eb gnd gnd rppd w=2u l=41u                          ; about 5.4 kohm, Vt ln8 at 10 uA
+XMcb    pptat vcas qb gnd sg13_hv_nmos w=10u l=1u           ; holds VCE of the eight units near 0.8 V
+
+* cascode gate from iref, two VGS up; its own feed keeps the cell out of the zero-current state
+XMpc    vcas pin vcc vcc sg13_hv_pmos w=100u l=10u ng=10
+XMc1    vcas vcas vcas1 gnd sg13_hv_nmos w=10u l=4u
+XMc2    vcas1 vcas1 gnd gnd sg13_hv_nmos w=10u l=4u
+XMpp    pptat pptat vcc vcc sg13_hv_pmos w=100u l=10u ng=10 ; pptat master
+XCpp    pptat vcc cap_cmim w=40u l=40u                      ; line filter
+
+* replica stack feed, 3 x 10 uA PTAT
+XMpa1   vbase pptat vcc vcc sg13_hv_pmos w=100u l=10u ng=10
+XMpa2   vbase pptat vcc vcc sg13_hv_pmos w=100u l=10u ng=10
+XMpa3   vbase pptat vcc vcc sg13_hv_pmos w=100u l=10u ng=10
+
+* bottom of the VE stack
+XR2     ve q3 gnd rppd w=2u l=159u                          ; about 20.7 kohm, sets the PTAT share of VE
+XQ3     q3 q3 gnd gnd npn13G2 Nx=10
+
+* VE/rppd converter at the pair's density
+XQv     pve vbase ev gnd npn13G2 Nx=10
+XRv     ev gnd gnd rppd w=2u l=320u                         ; about 41.7 kohm, 30 uA at VE
+XMpv    pve pve vcc vcc sg13_hv_pmos w=120u l=4u ng=12      ; pve master, 30 uA
+XCpv    pve vcc cap_cmim w=40u l=40u
+
+* nve line
+XMpn    nve pve vcc vcc sg13_hv_pmos w=120u l=4u ng=12
+XMnv    nve nve gnd gnd sg13_hv_nmos w=10u l=5u ng=2        ; nve master, 30 uA
+XCnv    nve gnd cap_cmim w=40u l=40u
+
+* nls line, a long degenerated master for the quiet level-shift sinks
+XMpl    nls pve vcc vcc sg13_hv_pmos w=40u l=4u ng=4        ; 10 uA
+XMnl    nls nls sl gnd sg13_hv_nmos w=10u l=40u             ; flicker falls with L
+XRnl    sl gnd gnd rppd w=2u l=384u                         ; 50 kohm, 0.5 V of degeneration
+XCnl    nls gnd cap_cmim w=40u l=40u
+
+* injector dump node, one VBE below vbase at 2 uA
+XQd     dd vbase dump gnd npn13G2 Nx=1
+XMdd    vcc vcc dd gnd sg13_hv_nmos w=1u l=1u               ; one VGS off the collector, VCE below 1.5 V at 3.63 V
+XMnd    dump nve gnd gnd sg13_hv_nmos w=0.7u l=5u           ; about 2 uA
+
+* wire estimates
+Cw_vbase vbase gnd 200f
+Cw_ve    ve gnd 100f
+.ends lm_bias

@@ -1,0 +1,63 @@
+* lm_stage3: level shift, degenerated npn pair and emitter followers
+*
+* The tail is RL3/2, so the load drop follows the emitters one for one and the
+* output lands on vcc/2 plus resistor-ratio offsets. The follower collectors
+* share one rppd drop from vcc to keep their VCE under 1.5 V at 3.63 V.
+
+.subckt lm_stage3 vcc gnd c2p c2n outp outn pve nve nls
+
+* level shift, 40 uA x 12.5 kohm; small next to the pair's input resistance when hot
+XRsp    c2p b3p gnd rppd w=2u l=96.2u         ; 12.5 kohm
+XRsn    c2n b3n gnd rppd w=2u l=96.2u
+* the sinks' current noise lands on b3 through Rs, so they are long and degenerated
+XMsp    b3p nls ssp gnd sg13_hv_nmos w=40u l=40u ng=4    ; 40 uA, four times the nls master
+XMsn    b3n nls ssn gnd sg13_hv_nmos w=40u l=40u ng=4
+XRssp   ssp gnd gnd rppd w=2u l=96.2u                    ; 12.5 kohm, a quarter of the master's
+XRssn   ssn gnd gnd rppd w=2u l=96.2u
+XMlp    c2p pve vcc vcc sg13_hv_pmos w=160u l=4u ng=16   ; returns the 40 uA, so c2 does not depend on the shift
+XMln    c2n pve vcc vcc sg13_hv_pmos w=160u l=4u ng=16
+
+* pair, 4 x Nx=10 a side at 37 uA per device
+XQa1    c3n b3p e3p gnd npn13G2 Nx=10
+XQa2    c3n b3p e3p gnd npn13G2 Nx=10
+XQa3    c3n b3p e3p gnd npn13G2 Nx=10
+XQa4    c3n b3p e3p gnd npn13G2 Nx=10
+XQb1    c3p b3n e3n gnd npn13G2 Nx=10
+XQb2    c3p b3n e3n gnd npn13G2 Nx=10
+XQb3    c3p b3n e3n gnd npn13G2 Nx=10
+XQb4    c3p b3n e3n gnd npn13G2 Nx=10
+
+* degeneration, tail and loads
+XREp    e3p t3 gnd rppd w=10u l=3.2u          ; about 89 ohm, A3 about 38
+XREn    e3n t3 gnd rppd w=10u l=3.2u
+XRT3    t3 gnd gnd rppd w=2u l=38.2u          ; RL3/2, 300 uA
+XRLp    vcc c3p gnd rppd w=2u l=76.4u         ; 9.9 kohm
+XRLn    vcc c3n gnd rppd w=2u l=76.4u
+
+* fixed load currents from pve
+XMpp    c3p pve vcc vcc sg13_hv_pmos w=216u l=4u ng=18   ; 54 uA, centres the output at code 8
+XMpn    c3n pve vcc vcc sg13_hv_pmos w=216u l=4u ng=18
+
+* overload clamp across the loads
+XDc1    c3p c3p c3n gnd npn13G2 Nx=1
+XDc2    c3n c3n c3p gnd npn13G2 Nx=1
+
+* emitter followers at the pair's density
+XQep1   rail c3p outp gnd npn13G2 Nx=10
+XQep2   rail c3p outp gnd npn13G2 Nx=10
+XQep3   rail c3p outp gnd npn13G2 Nx=10
+XQep4   rail c3p outp gnd npn13G2 Nx=10
+XQen1   rail c3n outn gnd npn13G2 Nx=10
+XQen2   rail c3n outn gnd npn13G2 Nx=10
+XQen3   rail c3n outn gnd npn13G2 Nx=10
+XQen4   rail c3n outn gnd npn13G2 Nx=10
+XMep    outp nve gnd gnd sg13_hv_nmos w=50u l=5u ng=10   ; 150 uA
+XMen    outn nve gnd gnd sg13_hv_nmos w=50u l=5u ng=10
+XRr     vcc rail gnd rppd w=10u l=96u         ; 2.5 kohm, 0.75 V at 300 uA
+
+* wire estimates
+Cw_c3p  c3p gnd 200f
+Cw_c3n  c3n gnd 200f
+Cw_outp outp gnd 300f
+Cw_outn outn gnd 300f
+.ends lm_stage3

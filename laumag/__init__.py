@@ -1,0 +1,1 @@
+"""Laumag measurement helpers for bench post scripts and sizing runs."""

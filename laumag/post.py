@@ -1,0 +1,197 @@
+"""Post scripts of the benches: read a run's raw file and print its figures.
+
+Run as `python3 -m laumag.post BENCH` from the project root; the run folder is
+$SIGNOFF_DIR (the current folder when that is unset). Each figure is printed
+as `name = number` in the unit of the specification's row.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from laumag import measure, rawfile
+
+NOISE_BAND = (200.0, 30e3)
+SIGNAL_FREQUENCY = 1e3
+DRIVE_RESISTANCE = 10e6
+
+# every npn13G2 of the chain as (name, collector, base, emitter), node names as
+# the vce bench saves them with laumag_chain instantiated as xdut
+BIAS = "xdut.xbias."
+STAGE1 = "xdut.xstage1."
+STAGE2 = "xdut.xstage2."
+STAGE3 = "xdut.xstage3."
+HBTS = [
+    ("bias qa", BIAS + "qa", BIAS + "qa", "0"),
+    ("bias qb", BIAS + "qb", BIAS + "qa", BIAS + "eb"),
+    ("bias q3", BIAS + "q3", BIAS + "q3", "0"),
+    ("bias qv", "xdut.pve", "xdut.vbase", BIAS + "ev"),
+    ("bias qd", BIAS + "dd", "xdut.vbase", "xdut.dump"),
+    ("stage1 pair p", "xdut.q1cp", "xdut.vbase", "inp"),
+    ("stage1 pair n", "xdut.q1cn", "xdut.vbase", "inn"),
+    ("stage1 replica", "xdut.vbase", "xdut.vbase", "xdut.ve"),
+    ("stage1 qy", STAGE1 + "yd", "xdut.vbase", STAGE1 + "ey"),
+    ("stage1 input clamp 1", "inp", "inp", "inn"),
+    ("stage1 input clamp 2", "inn", "inn", "inp"),
+    ("stage1 load clamp 1", "xdut.c1p", "xdut.c1p", "xdut.c1n"),
+    ("stage1 load clamp 2", "xdut.c1n", "xdut.c1n", "xdut.c1p"),
+    ("stage1 collector clamp p", "xdut.q1cp", "xdut.q1cp", "inp"),
+    ("stage1 collector clamp n", "xdut.q1cn", "xdut.q1cn", "inn"),
+    ("stage2 pair a", "xdut.c2n", "xdut.c1p", STAGE2 + "e2"),
+    ("stage2 pair b", "xdut.c2p", "xdut.c1n", STAGE2 + "e2"),
+    ("stage2 clamp 1", "xdut.c2p", "xdut.c2p", "xdut.c2n"),
+    ("stage2 clamp 2", "xdut.c2n", "xdut.c2n", "xdut.c2p"),
+    ("stage3 pair a", STAGE3 + "c3n", STAGE3 + "b3p", STAGE3 + "e3p"),
+    ("stage3 pair b", STAGE3 + "c3p", STAGE3 + "b3n", STAGE3 + "e3n"),
+    ("stage3 clamp 1", STAGE3 + "c3p", STAGE3 + "c3p", STAGE3 + "c3n"),
+    ("stage3 clamp 2", STAGE3 + "c3n", STAGE3 + "c3n", STAGE3 + "c3p"),
+    ("stage3 follower p", STAGE3 + "rail", STAGE3 + "c3p", "outp"),
+    ("stage3 follower n", STAGE3 + "rail", STAGE3 + "c3n", "outn"),
+]
+
+
+class PostError(Exception):
+    """A run whose figures cannot be computed."""
+
+
+def run_folder():
+    return Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def node(plot, name):
+    """Voltage of a node; ground is 0."""
+    if name == "0":
+        return np.zeros(len(plot))
+    key = f"v({name})"
+    if key not in plot:
+        raise PostError(f"node {name} is not in the {plot.name} plot")
+    return plot[key]
+
+
+def noise():
+    plot = rawfile.read_plot(run_folder() / "noise.raw", "noise")
+    freq = plot.scale
+    spectrum = plot["inoise_spectrum"] * 1e12
+    figure("in_max", measure.band_max(freq, spectrum, *NOISE_BAND))
+    figure("in_1k", measure.value_at(freq, spectrum, SIGNAL_FREQUENCY))
+
+
+def ac():
+    plot = rawfile.read_plot(run_folder() / "ac.raw", "ac")
+    freq = plot.scale
+    current_in = (plot["v(drive_p)"] - plot["v(inp)"]) / DRIVE_RESISTANCE
+    current_out = (plot["v(inn)"] - plot["v(drive_n)"]) / DRIVE_RESISTANCE
+    current = (current_in + current_out) / 2
+    zt = (plot["v(outp)"] - plot["v(outn)"]) / current
+    zin = (plot["v(inp)"] - plot["v(inn)"]) / current
+    figure("zt_1k", abs(measure.value_at(freq, zt, SIGNAL_FREQUENCY)) * 1e-6)
+    figure("f_low", measure.corner_3db(freq, zt, SIGNAL_FREQUENCY, "low"))
+    figure("f_high", measure.corner_3db(freq, zt, SIGNAL_FREQUENCY, "high") * 1e-3)
+    figure("rin_1k", measure.value_at(freq, zin, SIGNAL_FREQUENCY).real)
+
+
+def tran():
+    plot = rawfile.read_plot(run_folder() / "tran.raw", "tran")
+    time = plot.scale
+    output = plot["v(outp)"] - plot["v(outn)"]
+    injected = (plot["i(vap)"] - plot["i(van)"]) / 2
+    window = dict(f0=SIGNAL_FREQUENCY, t_start=2e-3, periods=3)
+    output_tone = measure.fundamental(time, output, **window)
+    injected_tone = measure.fundamental(time, injected, **window)
+    if injected_tone == 0:
+        raise PostError("no injected current at 1 kHz")
+    ratio = output_tone / injected_tone
+    # the sign of the real part keeps an inverted chain from passing
+    figure("zt_tran", ratio.real * 1e-6)
+    figure("i_tone", abs(injected_tone) * 1e9)
+
+
+def vce():
+    plot = rawfile.read_plot(run_folder() / "vce.raw", "tran")
+    largest, smallest_vbe = [], []
+    for name, collector, base, emitter in HBTS:
+        vce_trace = node(plot, collector) - node(plot, emitter)
+        vbe_trace = node(plot, base) - node(plot, emitter)
+        largest.append((float(np.max(vce_trace)), name))
+        smallest_vbe.append((float(np.min(vbe_trace)), name))
+    vce_max, vce_name = max(largest)
+    vbe_min, vbe_name = min(smallest_vbe)
+    figure("vce_max", measure.worst([value for value, _ in largest], "max"))
+    figure("ve1_min", measure.worst([node(plot, "inp")[0], node(plot, "inn")[0]], "min"))
+    figure("vbe_min", vbe_min)
+    print(f"largest VCE {vce_max:.3f} V at {vce_name}; most negative VBE {vbe_min:.3f} V at {vbe_name}")
+
+
+def servo():
+    plot = rawfile.read_plot(run_folder() / "servo.raw", "ac")
+    freq = plot.scale
+    loop_gain = -plot["v(vint)"] / plot["v(vgm)"]
+    magnitude = np.abs(loop_gain)
+    above = magnitude >= 1.0
+    if not above[0] or above[-1]:
+        raise PostError("loop gain does not cross unity inside the swept band")
+    index = int(np.flatnonzero(~above)[0])
+    # unity crossing, interpolated in log f and log |T|
+    f0, f1 = np.log(freq[index - 1]), np.log(freq[index])
+    m0, m1 = np.log(magnitude[index - 1]), np.log(magnitude[index])
+    crossing = float(np.exp(f0 + (0.0 - m0) / (m1 - m0) * (f1 - f0)))
+    phase = np.unwrap(np.angle(loop_gain))
+    phase_at = float(np.interp(np.log(crossing), np.log(freq), phase))
+    figure("pm", 180.0 + np.degrees(phase_at))
+    figure("f_unity", crossing)
+
+
+def thd():
+    plot = rawfile.read_plot(run_folder() / "thd.raw", "tran")
+    output = plot["v(outp)"] - plot["v(outn)"]
+    window = dict(f0=SIGNAL_FREQUENCY, t_start=4e-3, periods=3)
+    figure("thd", measure.thd_db(plot.scale, output, **window))
+    figure("vout_pp", 2 * abs(measure.fundamental(plot.scale, output, **window)))
+
+
+def supply():
+    """The corner's supply from signoff's environment."""
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise PostError("SIGNOFF_VDD is not set, so the supply is unknown")
+    return float(text)
+
+
+def trim():
+    half = supply() / 2
+    errors = []
+    for code in range(16):
+        path = run_folder() / f"trim_{code:04b}"
+        plot = rawfile.read_plot(path, "op")
+        common = (plot["v(outp)"][0] + plot["v(outn)"][0]) / 2 - half
+        errors.append((abs(common), common * 1e3, code))
+    _, best, code = min(errors)
+    figure("cm_err", best)
+    figure("code", code)
+    figure("cm_mid", errors[8][1])
+
+
+BENCHES = {"noise": noise, "ac": ac, "tran": tran, "vce": vce, "servo": servo,
+           "thd": thd, "trim": trim}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m laumag.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]]()
+    except (rawfile.RawFileError, measure.MeasureError, PostError, KeyError) as error:
+        print(f"{argv[1]}: no figures: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
