@@ -11,10 +11,12 @@ Iref    vref_supply iref 10u
 
 Vtest   test_drive 0 {vdd * pin_test}
 Rtest   test_drive test 1k
-Vtr0    trim0_drive 0 {vdd * pinbit(pin_trim, 0)}
-Vtr1    trim1_drive 0 {vdd * pinbit(pin_trim, 1)}
-Vtr2    trim2_drive 0 {vdd * pinbit(pin_trim, 2)}
-Vtr3    trim3_drive 0 {vdd * pinbit(pin_trim, 3)}
+* trim pins from one level, so that a dc sweep can step the code
+Vtrim   trim_select 0 {pin_trim}
+Btr0    trim0_drive 0 V = {vdd} * (floor((V(trim_select) + 0.5) / 1) - 2 * floor((V(trim_select) + 0.5) / 2))
+Btr1    trim1_drive 0 V = {vdd} * (floor((V(trim_select) + 0.5) / 2) - 2 * floor((V(trim_select) + 0.5) / 4))
+Btr2    trim2_drive 0 V = {vdd} * (floor((V(trim_select) + 0.5) / 4) - 2 * floor((V(trim_select) + 0.5) / 8))
+Btr3    trim3_drive 0 V = {vdd} * (floor((V(trim_select) + 0.5) / 8) - 2 * floor((V(trim_select) + 0.5) / 16))
 Rtr0    trim0_drive trim0 1k
 Rtr1    trim1_drive trim1 1k
 Rtr2    trim2_drive trim2 1k

@@ -10,26 +10,7 @@ Xdut vcc 0 inp inn outp outn iref test code0 code1 code2 code3 code4 code5
 
 .control
 set num_threads=1
-op
-let supply = v(vcc)
-set vs = $&supply
-foreach b3 0 1
-  foreach b2 0 1
-    foreach b1 0 1
-      foreach b0 0 1
-        let level = $b0 * $vs
-        alter vtr0 dc = $&level
-        let level = $b1 * $vs
-        alter vtr1 dc = $&level
-        let level = $b2 * $vs
-        alter vtr2 dc = $&level
-        let level = $b3 * $vs
-        alter vtr3 dc = $&level
-        op
-        write trim_$b3$b2$b1$b0 v(outp) v(outn)
-      end
-    end
-  end
-end
+dc Vtrim 0 15 1
+write trim.raw v(outp) v(outn)
 .endc
 .end

@@ -14,7 +14,7 @@ Xdut vcc 0 inp inn outp outn iref test code0 code1 code2 code3 code4 code5
 
 .control
 set num_threads=1
-tran 1u 5m 0 2u
+tran 1u 5m 0 0.5u
 write vce.raw all
 .endc
 .end

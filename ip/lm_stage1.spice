@@ -107,6 +107,6 @@ Cw_inp  inp gnd 2p                            ; wide stacked input wiring
 Cw_inn  inn gnd 2p
 Cw_c1p  c1p gnd 300f
 Cw_c1n  c1n gnd 300f
-Cw_q1cp q1cp gnd 1p                           ; collector bus over 32 devices
-Cw_q1cn q1cn gnd 1p
+Cw_q1cp q1cp gnd 1.3p                         ; collector bus over 32 devices, 0.3 pF of cascode box junction
+Cw_q1cn q1cn gnd 1.3p
 .ends lm_stage1

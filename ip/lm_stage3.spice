@@ -1,8 +1,9 @@
 * lm_stage3: level shift, degenerated npn pair and emitter followers
 *
 * The tail is RL3/2, so the load drop follows the emitters one for one and the
-* output lands on vcc/2 plus resistor-ratio offsets. The follower collectors
-* share one rppd drop from vcc to keep their VCE under 1.5 V at 3.63 V.
+* output lands on vcc/2 plus resistor-ratio offsets. Each follower collector
+* rides one PMOS source-gate drop above its own output, so its VCE stays near
+* 0.8 V through the whole swing and through clipping.
 
 .subckt lm_stage3 vcc gnd c2p c2n outp outn pve nve nls
 
@@ -43,21 +44,28 @@ XDc1    c3p c3p c3n gnd npn13G2 Nx=1
 XDc2    c3n c3n c3p gnd npn13G2 Nx=1
 
 * emitter followers at the pair's density
-XQep1   rail c3p outp gnd npn13G2 Nx=10
-XQep2   rail c3p outp gnd npn13G2 Nx=10
-XQep3   rail c3p outp gnd npn13G2 Nx=10
-XQep4   rail c3p outp gnd npn13G2 Nx=10
-XQen1   rail c3n outn gnd npn13G2 Nx=10
-XQen2   rail c3n outn gnd npn13G2 Nx=10
-XQen3   rail c3n outn gnd npn13G2 Nx=10
-XQen4   rail c3n outn gnd npn13G2 Nx=10
+XQep1   kp   c3p outp gnd npn13G2 Nx=10
+XQep2   kp   c3p outp gnd npn13G2 Nx=10
+XQep3   kp   c3p outp gnd npn13G2 Nx=10
+XQep4   kp   c3p outp gnd npn13G2 Nx=10
+XQen1   kn   c3n outn gnd npn13G2 Nx=10
+XQen2   kn   c3n outn gnd npn13G2 Nx=10
+XQen3   kn   c3n outn gnd npn13G2 Nx=10
+XQen4   kn   c3n outn gnd npn13G2 Nx=10
 XMep    outp nve gnd gnd sg13_hv_nmos w=50u l=5u ng=10   ; 150 uA
 XMen    outn nve gnd gnd sg13_hv_nmos w=50u l=5u ng=10
-XRr     vcc rail gnd rppd w=10u l=96u         ; 2.5 kohm, 0.75 V at 300 uA
+
+* follower collector nodes, fed 200 uA and held one VSG above the output
+XMkp    kp pve vcc vcc sg13_hv_pmos w=800u l=4u ng=40    ; 200 uA, above the follower's 150 +- 25 uA
+XMkn    kn pve vcc vcc sg13_hv_pmos w=800u l=4u ng=40
+XMrp    gnd outp kp kp sg13_hv_pmos w=40u l=1u ng=4      ; takes the rest, VSG about 0.8 V at 50 uA
+XMrn    gnd outn kn kn sg13_hv_pmos w=40u l=1u ng=4
 
 * wire estimates
 Cw_c3p  c3p gnd 200f
 Cw_c3n  c3n gnd 200f
 Cw_outp outp gnd 300f
 Cw_outn outn gnd 300f
+Cw_kp   kp gnd 100f
+Cw_kn   kn gnd 100f
 .ends lm_stage3

@@ -36,8 +36,8 @@ def contributions(path):
 
 
 def group(device):
-    """Collapse repeated instances (xqp1..xqp32) into one line."""
-    return re.sub(r"(x[a-z]+?)\d+(\.)", r"\1*\2", device)
+    """Collapse repeated instances (xqp1..xqp32) into one line; blocks stay apart."""
+    return re.sub(r"(^|\.)(x(?!stage)[a-z]+?)\d+(?=\.|$)", r"\1\2*", device)
 
 
 def main():

@@ -27,7 +27,7 @@ HBTS = [
     ("bias qa", BIAS + "qa", BIAS + "qa", "0"),
     ("bias qb", BIAS + "qb", BIAS + "qa", BIAS + "eb"),
     ("bias q3", BIAS + "q3", BIAS + "q3", "0"),
-    ("bias qv", "xdut.pve", "xdut.vbase", BIAS + "ev"),
+    ("bias qv", BIAS + "cv", "xdut.vbase", BIAS + "ev"),
     ("bias qd", BIAS + "dd", "xdut.vbase", "xdut.dump"),
     ("stage1 pair p", "xdut.q1cp", "xdut.vbase", "inp"),
     ("stage1 pair n", "xdut.q1cn", "xdut.vbase", "inn"),
@@ -47,8 +47,8 @@ HBTS = [
     ("stage3 pair b", STAGE3 + "c3p", STAGE3 + "b3n", STAGE3 + "e3n"),
     ("stage3 clamp 1", STAGE3 + "c3p", STAGE3 + "c3p", STAGE3 + "c3n"),
     ("stage3 clamp 2", STAGE3 + "c3n", STAGE3 + "c3n", STAGE3 + "c3p"),
-    ("stage3 follower p", STAGE3 + "rail", STAGE3 + "c3p", "outp"),
-    ("stage3 follower n", STAGE3 + "rail", STAGE3 + "c3n", "outn"),
+    ("stage3 follower p", STAGE3 + "kp", STAGE3 + "c3p", "outp"),
+    ("stage3 follower n", STAGE3 + "kn", STAGE3 + "c3n", "outn"),
 ]
 
 
@@ -112,20 +112,36 @@ def tran():
     figure("i_tone", abs(injected_tone) * 1e9)
 
 
-def vce():
-    plot = rawfile.read_plot(run_folder() / "vce.raw", "tran")
+def hbt_extremes(plot):
+    """Largest VCE and most negative VBE of every npn13G2, with the device."""
     largest, smallest_vbe = [], []
     for name, collector, base, emitter in HBTS:
         vce_trace = node(plot, collector) - node(plot, emitter)
         vbe_trace = node(plot, base) - node(plot, emitter)
         largest.append((float(np.max(vce_trace)), name))
         smallest_vbe.append((float(np.min(vbe_trace)), name))
+    return largest, smallest_vbe
+
+
+def vce():
+    plot = rawfile.read_plot(run_folder() / "vce.raw", "tran")
+    largest, smallest_vbe = hbt_extremes(plot)
     vce_max, vce_name = max(largest)
     vbe_min, vbe_name = min(smallest_vbe)
     figure("vce_max", measure.worst([value for value, _ in largest], "max"))
     figure("ve1_min", measure.worst([node(plot, "inp")[0], node(plot, "inn")[0]], "min"))
     figure("vbe_min", vbe_min)
     print(f"largest VCE {vce_max:.3f} V at {vce_name}; most negative VBE {vbe_min:.3f} V at {vbe_name}")
+
+
+def vcetrim():
+    largest = []
+    for code in (0, 15):
+        plot = rawfile.read_plot(run_folder() / f"vce_trim{code:02d}.raw", "tran")
+        largest.extend((value, f"{name} at trim {code}") for value, name in hbt_extremes(plot)[0])
+    vce_max, vce_name = max(largest)
+    figure("vce_max", measure.worst([value for value, _ in largest], "max"))
+    print(f"largest VCE {vce_max:.3f} V at {vce_name}")
 
 
 def servo():
@@ -165,20 +181,19 @@ def supply():
 
 def trim():
     half = supply() / 2
-    errors = []
-    for code in range(16):
-        path = run_folder() / f"trim_{code:04b}"
-        plot = rawfile.read_plot(path, "op")
-        common = (plot["v(outp)"][0] + plot["v(outn)"][0]) / 2 - half
-        errors.append((abs(common), common * 1e3, code))
-    _, best, code = min(errors)
-    figure("cm_err", best)
+    plot = rawfile.read_plot(run_folder() / "trim.raw", "dc")
+    codes = np.rint(plot.scale).astype(int)
+    if list(codes) != list(range(16)):
+        raise PostError(f"trim sweep holds codes {list(codes)}, not 0 to 15")
+    common = (plot["v(outp)"] + plot["v(outn)"]) / 2 - half
+    code = int(np.argmin(np.abs(common)))
+    figure("cm_err", common[code] * 1e3)
     figure("code", code)
-    figure("cm_mid", errors[8][1])
+    figure("cm_mid", common[8] * 1e3)
 
 
 BENCHES = {"noise": noise, "ac": ac, "tran": tran, "vce": vce, "servo": servo,
-           "thd": thd, "trim": trim}
+           "thd": thd, "trim": trim, "vcetrim": vcetrim}
 
 
 def main(argv):

@@ -1,0 +1,195 @@
+#!/usr/bin/env python3
+"""Design-review runs on the transistor chain, written to doc/review/.
+
+    python3 review/run_review.py noise|dcmap|iref|servo_range [--corner NAME ...]
+
+Each run builds a plain ngspice deck from the bench fixtures, with the corner
+libraries that the sign-off uses, and runs it in build/review/RUN_CORNER.
+"""
+
+import argparse
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+REPO = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(REPO))
+
+from laumag import noise_report, rawfile  # noqa: E402
+from laumag.post import HBTS  # noqa: E402
+
+MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
+LIMITS = REPO / "signoff" / "laumag.limits.toml"
+BUILD = REPO / "build" / "review"
+OUT = REPO / "doc" / "review"
+NGSPICE_TIMEOUT = 1800
+
+
+class ReviewError(Exception):
+    pass
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+
+
+def header(corner):
+    process = corner["process"]
+    return "\n".join([
+        f"* {corner['name']}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{process}",
+        f".lib {MODELS}/cornerRES.lib res_{corner.get('res', 'typ')}",
+        f".lib {MODELS}/cornerCAP.lib cap_{corner.get('cap', 'typ')}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{corner.get('hbt', 'typ')}",
+        f".lib {MODELS}/cornerDIO.lib dio_{process}",
+        ".option seed=1 method=gear reltol=1e-4",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ])
+
+
+def fixtures(ip_file="ip/laumag.spice", test=0, trim=8):
+    return "\n".join([
+        f".param pin_test={test} pin_trim={trim} pin_code=0",
+        f".include {REPO / ip_file}",
+        *(f".include {REPO / 'ip' / (cell + '.spice')}" for cell in (
+            "lm_bias", "lm_stage1", "lm_stage2", "lm_stage3", "lm_servo", "lm_inj")
+          if ip_file == "ip/laumag.spice"),
+        f".include {REPO / 'benches/chip.spice'}",
+        f".include {REPO / 'benches/code_static.spice'}",
+        f".include {REPO / 'benches/loop.spice'}",
+    ])
+
+
+CHAIN = ("Xdut vcc 0 inp inn outp outn iref test code0 code1 code2 code3 code4 code5\n"
+         "+ trim0 trim1 trim2 trim3 vint vint injp injn injp injn laumag_chain")
+
+
+def run(name, deck):
+    folder = BUILD / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=NGSPICE_TIMEOUT)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"aborted|too small|singular", result.stdout):
+        raise ReviewError(f"ngspice failed in {folder}; see run.log")
+    return folder
+
+
+def op_values(folder, raw="op.raw"):
+    plot = rawfile.read_plot(folder / raw, "op")
+    return {name: float(np.real(plot[name][0])) for name in plot.variables}
+
+
+def voltage(values, node):
+    if node == "0":
+        return 0.0
+    key = f"v({node})"
+    if key not in values:
+        raise ReviewError(f"node {node} missing from the operating point")
+    return values[key]
+
+
+def noise(selected):
+    lines = []
+    for name in selected:
+        corner = corners()[name]
+        deck = "\n".join([
+            "Laumag per-device noise, loop as source",
+            header(corner), fixtures(),
+            "Iin inn inp dc 0 ac 1",
+            CHAIN,
+            ".control", "set num_threads=1",
+            "noise v(outp,outn) Iin dec 10 200 30k",
+            "setplot noise1", "write noise_all.raw all", ".endc", ".end", ""])
+        folder = run(f"noise_{name}", deck)
+        freq, total, referred = noise_report.contributions(folder / "noise_all.raw")
+        grouped = {}
+        for device, density in referred.items():
+            key = noise_report.group(device)
+            grouped[key] = grouped.get(key, 0.0) + density ** 2
+        for target in (200.0, 1e3, 30e3):
+            index = int(np.argmin(np.abs(np.log(freq / target))))
+            lines.append(f"{name} {freq[index]:.0f} Hz: total {total[index] * 1e12:.2f} pA/rtHz")
+            ranked = sorted(grouped.items(), key=lambda item: -item[1][index])
+            for device, power in ranked[:12]:
+                lines.append(f"  {np.sqrt(power[index]) * 1e12:7.3f}  {device}")
+    return lines
+
+
+def operating_point(corner, iref_scale=1.0, extra=""):
+    deck = "\n".join([
+        "Laumag operating point",
+        header(corner), fixtures(), CHAIN, extra,
+        ".control", "set num_threads=1",
+        f"alter iref dc = {10e-6 * iref_scale:.6g}",
+        "op", "write op.raw all", ".endc", ".end", ""])
+    return deck
+
+
+def dcmap(selected):
+    lines = ["corner  device                        VCE V   VCB V   VBE V"]
+    for name in selected:
+        folder = run(f"dcmap_{name}", operating_point(corners()[name]))
+        values = op_values(folder)
+        for device, collector, base, emitter in HBTS:
+            vc, vb, ve = (voltage(values, node) for node in (collector, base, emitter))
+            lines.append(f"{name:10s}{device:28s}{vc - ve:7.3f} {vc - vb:7.3f} {vb - ve:7.3f}")
+        lines.extend(cascode_lines(name, values))
+    return lines
+
+
+def cascode_lines(name, values):
+    lines = []
+    gate = voltage(values, "xdut.xstage1.vcg")
+    for side in ("p", "n"):
+        drain = voltage(values, f"xdut.c1{side}")
+        source = voltage(values, f"xdut.q1c{side}")
+        lines.append(f"{name:10s}cascode {side}: VDS {drain - source:.3f} V, VGS {gate - source:.3f} V")
+    return lines
+
+
+def iref(selected):
+    lines = ["corner     iref    VE(inp) V  VE(inn) V  vbase V"]
+    for name in selected:
+        for scale in (0.97, 1.0, 1.03):
+            folder = run(f"iref_{name}_{scale:.2f}", operating_point(corners()[name], scale))
+            values = op_values(folder)
+            lines.append(f"{name:10s} {scale:4.2f}  {voltage(values, 'inp'):9.4f}  "
+                         f"{voltage(values, 'inn'):9.4f}  {voltage(values, 'xdut.vbase'):7.4f}")
+            lines.extend("    " + line for line in cascode_lines(name, values))
+    return lines
+
+
+RUNS = {"noise": (noise, ["tt", "hot_low"]),
+        "dcmap": (dcmap, None),
+        "iref": (iref, None)}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("run", choices=sorted(RUNS))
+    parser.add_argument("--corner", action="append")
+    arguments = parser.parse_args()
+    function, default = RUNS[arguments.run]
+    selected = arguments.corner or default or list(corners())
+    lines = function(selected)
+    OUT.mkdir(parents=True, exist_ok=True)
+    text = "\n".join([f"# generated by review/run_review.py {arguments.run}; schematic, "
+                      f"corners {' '.join(selected)}", *lines, ""])
+    (OUT / f"{arguments.run}.txt").write_text(text)
+    print(text)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ReviewError, rawfile.RawFileError, subprocess.TimeoutExpired) as error:
+        sys.exit(f"review: {error}")
