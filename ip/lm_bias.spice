@@ -9,10 +9,10 @@
 .subckt lm_bias vcc gnd iref vbase ve pve nve nls pptat dump ibinj ibservo
 
 * iref diode and its sinks
-XMnref  iref iref gnd gnd sg13_hv_nmos w=10u l=4u      ; 10 uA at about 0.95 V
-XMnsi   ibinj iref gnd gnd sg13_hv_nmos w=10u l=4u      ; 10 uA to lm_inj
-XMnss   ibservo iref gnd gnd sg13_hv_nmos w=10u l=4u    ; 10 uA to lm_servo
-XMnpi   pin iref gnd gnd sg13_hv_nmos w=10u l=4u        ; 10 uA feed for the delta-VBE cell
+XMnref  iref iref gnd gnd sg13_hv_nmos w=25u l=10u ng=5 ; 10 uA at about 0.9 V; long for output resistance and low flicker
+XMnsi   ibinj iref gnd gnd sg13_hv_nmos w=25u l=10u ng=5 ; 10 uA to lm_inj, sets its full scale
+XMnss   ibservo iref gnd gnd sg13_hv_nmos w=25u l=10u ng=5 ; 10 uA to lm_servo, whose tail copies its noise elevenfold
+XMnpi   pin iref gnd gnd sg13_hv_nmos w=25u l=10u ng=5  ; 10 uA feed for the delta-VBE cell
 
 * delta-VBE cell, qa at 10 uA against eight units under R1
 XMpin   pin pin vcc vcc sg13_hv_pmos w=100u l=10u ng=10     ; 1 uA/sq; L = 10 um on the PTAT side for supply rejection

@@ -7,9 +7,9 @@
 
 .subckt lm_stage3 vcc gnd c2p c2n outp outn pve nve nls
 
-* level shift, 40 uA x 12.5 kohm; small next to the pair's input resistance when hot
-XRsp    c2p b3p gnd rppd w=2u l=96.2u         ; 12.5 kohm
-XRsn    c2n b3n gnd rppd w=2u l=96.2u
+* level shift, 40 uA x 9.4 kohm, kept short so that the stage-3 VCE stays under 1.5 V cold at trim code 0
+XRsp    c2p b3p gnd rppd w=2u l=72.2u         ; 9.4 kohm, 0.375 V
+XRsn    c2n b3n gnd rppd w=2u l=72.2u
 * the sinks' current noise lands on b3 through Rs, so they are long and degenerated
 XMsp    b3p nls ssp gnd sg13_hv_nmos w=40u l=40u ng=4    ; 40 uA, four times the nls master
 XMsn    b3n nls ssn gnd sg13_hv_nmos w=40u l=40u ng=4
@@ -36,8 +36,8 @@ XRLp    vcc c3p gnd rppd w=2u l=76.4u         ; 9.9 kohm
 XRLn    vcc c3n gnd rppd w=2u l=76.4u
 
 * fixed load currents from pve
-XMpp    c3p pve vcc vcc sg13_hv_pmos w=216u l=4u ng=18   ; 54 uA, centres the output at code 8
-XMpn    c3n pve vcc vcc sg13_hv_pmos w=216u l=4u ng=18
+XMpp    c3p pve vcc vcc sg13_hv_pmos w=266u l=4u ng=19   ; 66.5 uA, puts back the 0.125 V the shorter shift lifts off the output
+XMpn    c3n pve vcc vcc sg13_hv_pmos w=266u l=4u ng=19
 
 * overload clamp across the loads
 XDc1    c3p c3p c3n gnd npn13G2 Nx=1

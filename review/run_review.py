@@ -22,7 +22,9 @@ sys.path.insert(0, str(REPO))
 from laumag import noise_report, rawfile  # noqa: E402
 from laumag.post import HBTS  # noqa: E402
 
-MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
+KIT = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice"
+MODELS = f"{KIT}/models"
+OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 LIMITS = REPO / "signoff" / "laumag.limits.toml"
 BUILD = REPO / "build" / "review"
 OUT = REPO / "doc" / "review"
@@ -48,7 +50,7 @@ def header(corner):
         f".lib {MODELS}/cornerCAP.lib cap_{corner.get('cap', 'typ')}",
         f".lib {MODELS}/cornerHBT.lib hbt_{corner.get('hbt', 'typ')}",
         f".lib {MODELS}/cornerDIO.lib dio_{process}",
-        ".option seed=1 method=gear reltol=1e-4",
+        ".option seed=1 method=gear reltol=1e-4 rshunt=1e14",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
     ])
@@ -75,6 +77,7 @@ def run(name, deck):
     folder = BUILD / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("".join(f"osdi '{KIT}/osdi/{name}.osdi'\n" for name in OSDI))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
                             text=True, timeout=NGSPICE_TIMEOUT)
     (folder / "run.log").write_text(result.stdout + result.stderr)
@@ -168,7 +171,51 @@ def iref(selected):
     return lines
 
 
+def servo_range(selected):
+    """Sweep an offset in series with the p-side bases of a test copy of lm_stage1."""
+    stage1 = (REPO / "ip" / "lm_stage1.spice").read_text()
+    copy = re.sub(r"^(XQp\d+\s+q1cp\s+)vbase(\s)", r"\1vbasep\2", stage1, flags=re.M)
+    if copy.count("vbasep") != 32:
+        raise ReviewError("the test copy did not move all 32 p-side bases")
+    copy = copy.replace(".ends lm_stage1", "Voff vbasep vbase dc 0\n.ends lm_stage1")
+    BUILD.mkdir(parents=True, exist_ok=True)
+    (BUILD / "lm_stage1_offset.spice").write_text(copy)
+    lines = ["corner     side  offset mV  loop current uA  vout diff mV"]
+    for name in selected:
+        corner = corners()[name]
+        cells = "\n".join(f".include {REPO / 'ip' / (cell + '.spice')}" for cell in (
+            "lm_bias", "lm_stage2", "lm_stage3", "lm_servo", "lm_inj"))
+        deck = "\n".join([
+            "Laumag servo range, offset in the p-side bases (test copy)",
+            header(corner),
+            ".param pin_test=0 pin_trim=8 pin_code=0",
+            f".include {REPO / 'ip/laumag.spice'}", cells,
+            f".include {BUILD / 'lm_stage1_offset.spice'}",
+            f".include {REPO / 'benches/chip.spice'}",
+            f".include {REPO / 'benches/code_static.spice'}",
+            f".include {REPO / 'benches/loop.spice'}",
+            CHAIN,
+            ".control", "set num_threads=1",
+            "dc v.xdut.xstage1.voff 0 8m 0.1m", "write up.raw v(inp) v(inn) v(outp) v(outn)",
+            "dc v.xdut.xstage1.voff 0 -8m -0.1m", "write down.raw v(inp) v(inn) v(outp) v(outn)",
+            ".endc", ".end", ""])
+        folder = run(f"servo_range_{name}", deck)
+        for raw, side in (("up.raw", "+"), ("down.raw", "-")):
+            plot = rawfile.read_plot(folder / raw, "dc")
+            offset = np.abs(plot.scale)
+            current = (plot["v(inp)"] - plot["v(inn)"]) / 10.0
+            output = plot["v(outp)"] - plot["v(outn)"]
+            # the servo holds the output near zero until it runs out of range
+            lost = np.flatnonzero(np.abs(output) > 0.05)
+            index = int(lost[0]) - 1 if len(lost) else len(offset) - 1
+            lines.append(f"{name:10s} {side:4s}  {offset[index] * 1e3:9.2f}  {current[index] * 1e6:15.1f}"
+                         f"  {output[index] * 1e3:12.1f}"
+                         + ("" if len(lost) else "  (not saturated within the sweep)"))
+    return lines
+
+
 RUNS = {"noise": (noise, ["tt", "hot_low"]),
+        "servo_range": (servo_range, ["cold_high"]),
         "dcmap": (dcmap, None),
         "iref": (iref, None)}
 
