@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG = signoff/laumag.toml
 
-.PHONY: run test pytest signoff pending tables review casc-test
+.PHONY: run test pytest signoff pending tables review review-noise review-dcmap review-iref review-servo-range casc-test
 
 run:
 	signoff sim $(CONFIG) tran --corner tt
@@ -34,3 +34,18 @@ tables:
 casc-test:
 	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/casc_test/make_gds.py
 	signoff run layout/casc_test/casc_test.toml --only drawn
+
+# design-review runs, written to doc/review/ (longer than CI)
+review: review-noise review-dcmap review-iref review-servo-range
+
+review-noise:
+	$(PYTHON) review/run_review.py noise --corner tt --corner hot_low
+
+review-dcmap:
+	$(PYTHON) review/run_review.py dcmap
+
+review-iref:
+	$(PYTHON) review/run_review.py iref
+
+review-servo-range:
+	$(PYTHON) review/run_review.py servo_range --corner cold_high

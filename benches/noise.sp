@@ -13,7 +13,7 @@ Xdut vcc 0 inp inn outp outn iref test code0 code1 code2 code3 code4 code5
 
 .control
 set num_threads=1
-noise v(outp,outn) Iin dec 20 100 100k
+noise v(outp,outn) Iin dec 20 200 40k
 setplot noise1
 write noise.raw inoise_spectrum onoise_spectrum
 .endc

@@ -78,7 +78,12 @@ def noise():
     plot = rawfile.read_plot(run_folder() / "noise.raw", "noise")
     freq = plot.scale
     spectrum = plot["inoise_spectrum"] * 1e12
-    figure("in_max", measure.band_max(freq, spectrum, *NOISE_BAND))
+    # the band's lower edge is the worst point, so it must be on the grid
+    low, high = NOISE_BAND
+    if abs(freq[0] - low) > 1e-6 * low or freq[-1] < high:
+        raise PostError(f"noise sweep spans {freq[0]:g} Hz to {freq[-1]:g} Hz, "
+                        f"not {low:g} Hz to at least {high:g} Hz")
+    figure("in_max", measure.band_max(freq, spectrum, freq[0], high))
     figure("in_1k", measure.value_at(freq, spectrum, SIGNAL_FREQUENCY))
 
 

@@ -73,7 +73,7 @@ CHAIN = ("Xdut vcc 0 inp inn outp outn iref test code0 code1 code2 code3 code4 c
          "+ trim0 trim1 trim2 trim3 vint vint injp injn injp injn laumag_chain")
 
 
-def run(name, deck):
+def run(name, deck, allow_failed_points=False):
     folder = BUILD / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
@@ -81,7 +81,8 @@ def run(name, deck):
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
                             text=True, timeout=NGSPICE_TIMEOUT)
     (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"aborted|too small|singular", result.stdout):
+    failed = re.search(r"aborted|too small|singular", result.stdout)
+    if result.returncode != 0 or (failed and not allow_failed_points):
         raise ReviewError(f"ngspice failed in {folder}; see run.log")
     return folder
 
@@ -110,7 +111,7 @@ def noise(selected):
             "Iin inn inp dc 0 ac 1",
             CHAIN,
             ".control", "set num_threads=1",
-            "noise v(outp,outn) Iin dec 10 200 30k",
+            "noise v(outp,outn) Iin dec 10 200 30k 1",
             "setplot noise1", "write noise_all.raw all", ".endc", ".end", ""])
         folder = run(f"noise_{name}", deck)
         freq, total, referred = noise_report.contributions(folder / "noise_all.raw")
@@ -171,6 +172,31 @@ def iref(selected):
     return lines
 
 
+OFFSETS = [round(step * 0.25e-3, 6) for step in range(-32, 33) if step != 0]
+
+
+def point_lines(offsets):
+    """One fresh operating point per offset, each marked in the log.
+
+    The plots are destroyed first, so a failed point prints nothing stale."""
+    lines = []
+    for offset in offsets:
+        lines += [f"alter v.xdut.xstage1.voff dc = {offset:g}", "destroy all", "op",
+                  f"echo point {offset:g}", "print v(inp)-v(inn) v(outp)-v(outn)"]
+    return lines
+
+
+def parse_points(log):
+    """Offsets whose operating point printed both values."""
+    points = {}
+    pattern = re.compile(r"^point (\S+)\s*\n\s*v\(inp\)-v\(inn\) = (\S+)\s*\n"
+                         r"\s*v\(outp\)-v\(outn\) = (\S+)", re.M)
+    for match in pattern.finditer(log):
+        offset, loop_voltage, output = (float(value) for value in match.groups())
+        points[round(offset, 6)] = (loop_voltage / 10.0, output)
+    return points
+
+
 def servo_range(selected):
     """Sweep an offset in series with the p-side bases of a test copy of lm_stage1."""
     stage1 = (REPO / "ip" / "lm_stage1.spice").read_text()
@@ -196,21 +222,28 @@ def servo_range(selected):
             f".include {REPO / 'benches/loop.spice'}",
             CHAIN,
             ".control", "set num_threads=1",
-            "dc v.xdut.xstage1.voff 0 8m 0.1m", "write up.raw v(inp) v(inn) v(outp) v(outn)",
-            "dc v.xdut.xstage1.voff 0 -8m -0.1m", "write down.raw v(inp) v(inn) v(outp) v(outn)",
-            ".endc", ".end", ""])
-        folder = run(f"servo_range_{name}", deck)
-        for raw, side in (("up.raw", "+"), ("down.raw", "-")):
-            plot = rawfile.read_plot(folder / raw, "dc")
-            offset = np.abs(plot.scale)
-            current = (plot["v(inp)"] - plot["v(inn)"]) / 10.0
-            output = plot["v(outp)"] - plot["v(outn)"]
-            # the servo holds the output near zero until it runs out of range
-            lost = np.flatnonzero(np.abs(output) > 0.05)
-            index = int(lost[0]) - 1 if len(lost) else len(offset) - 1
-            lines.append(f"{name:10s} {side:4s}  {offset[index] * 1e3:9.2f}  {current[index] * 1e6:15.1f}"
-                         f"  {output[index] * 1e3:12.1f}"
-                         + ("" if len(lost) else "  (not saturated within the sweep)"))
+            *point_lines(OFFSETS), ".endc", ".end", ""])
+        folder = run(f"servo_range_{name}", deck, allow_failed_points=True)
+        points = parse_points((folder / "run.log").read_text())
+        failed = [offset for offset in OFFSETS if offset not in points]
+        for side, sign in (("+", 1), ("-", -1)):
+            held = None
+            for offset in sorted((o for o in OFFSETS if o * sign > 0), key=abs):
+                if offset not in points:
+                    continue
+                current, output = points[offset]
+                if abs(output) > 0.05:
+                    break
+                held = (offset, current, output)
+            if held is None:
+                lines.append(f"{name:10s} {side:4s}  no held point")
+                continue
+            offset, current, output = held
+            lines.append(f"{name:10s} {side:4s}  {abs(offset) * 1e3:9.2f}  {current * 1e6:15.1f}"
+                         f"  {output * 1e3:12.1f}")
+        if failed:
+            lines.append(f"{name:10s} no operating point at offsets (mV): "
+                         + " ".join(f"{offset * 1e3:g}" for offset in failed))
     return lines
 
 
