@@ -6,10 +6,10 @@
 
 .subckt laumag_chain vcc gnd inp inn outp outn iref test code0 code1 code2 code3 code4 code5
 + trim0 trim1 trim2 trim3 vint vgm injp_dac injn_dac injp_sw injn_sw
-Xbias   vcc gnd iref vbase ve pve nve nls pptat dump ibinj ibservo lm_bias
+Xbias   vcc gnd iref vbase ve pve nve nls pls pptat dump ibinj ibservo lm_bias
 Xstage1 vcc gnd inp inn c1p c1n q1cp q1cn vbase ve pve injp_sw injn_sw isolate lm_stage1
 Xstage2 vcc gnd c1p c1n c2p c2n pve pptat trim0 trim1 trim2 trim3 lm_stage2
-Xstage3 vcc gnd c2p c2n outp outn pve nve nls lm_stage3
+Xstage3 vcc gnd c2p c2n outp outn pve nve nls pls lm_stage3
 Xservo  vcc gnd ibservo outp outn vint vgm q1cp q1cn lm_servo
 Xinj    vcc gnd ibinj test code0 code1 code2 code3 code4 code5 injp_dac injn_dac dump isolate lm_inj
 .ends laumag_chain

@@ -6,7 +6,7 @@
 * Kit MOS junction areas come from the kit subcircuit (as = 0 means computed
 * from ng).
 
-.subckt lm_bias vcc gnd iref vbase ve pve nve nls pptat dump ibinj ibservo
+.subckt lm_bias vcc gnd iref vbase ve pve nve nls pls pptat dump ibinj ibservo
 
 * iref diode and its sinks
 XMnref  iref iref gnd gnd sg13_hv_nmos w=25u l=10u ng=5 ; 10 uA at about 0.9 V; long for output resistance and low flicker
@@ -62,6 +62,14 @@ XMpl    nls pve vcc vcc sg13_hv_pmos w=40u l=4u ng=4        ; 10 uA
 XMnl    nls nls sl gnd sg13_hv_nmos w=10u l=40u             ; flicker falls with L
 XRnl    sl gnd gnd rppd w=2u l=384u                         ; 50 kohm, 0.5 V of degeneration
 XCnl    nls gnd cap_cmim w=40u l=40u
+
+* pls line, the matching PMOS master for the quiet returns into c2
+* It is fed from a copy of the nls master, so each return follows its level-shift sink.
+XMnlc   pls nls slc gnd sg13_hv_nmos w=10u l=40u            ; 10 uA, copy of the nls master
+XRnlc   slc gnd gnd rppd w=2u l=384u                        ; 50 kohm, as the master
+XMpls   pls pls spl vcc sg13_hv_pmos w=100u l=5u ng=10      ; 0.5 uA/sq, low VSG for the copies at 2.97 V
+XRpl    vcc spl gnd rppd w=2u l=115.4u                      ; 15 kohm, 0.15 V of degeneration
+XCpl    pls vcc cap_cmim w=40u l=40u
 
 * injector dump node, one VBE below vbase at 2 uA
 XQd     dd vbase dump gnd npn13G2 Nx=1

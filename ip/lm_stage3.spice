@@ -5,7 +5,7 @@
 * rides one PMOS source-gate drop above its own output, so its VCE stays near
 * 0.8 V through the whole swing and through clipping.
 
-.subckt lm_stage3 vcc gnd c2p c2n outp outn pve nve nls
+.subckt lm_stage3 vcc gnd c2p c2n outp outn pve nve nls pls
 
 * level shift, 40 uA x 9.4 kohm, kept short so that the stage-3 VCE stays under 1.5 V cold at trim code 0
 XRsp    c2p b3p gnd rppd w=2u l=72.2u         ; 9.4 kohm, 0.375 V
@@ -15,8 +15,10 @@ XMsp    b3p nls ssp gnd sg13_hv_nmos w=40u l=40u ng=4    ; 40 uA, four times the
 XMsn    b3n nls ssn gnd sg13_hv_nmos w=40u l=40u ng=4
 XRssp   ssp gnd gnd rppd w=2u l=96.2u                    ; 12.5 kohm, a quarter of the master's
 XRssn   ssn gnd gnd rppd w=2u l=96.2u
-XMlp    c2p pve vcc vcc sg13_hv_pmos w=160u l=4u ng=16   ; returns the 40 uA, so c2 does not depend on the shift
-XMln    c2n pve vcc vcc sg13_hv_pmos w=160u l=4u ng=16
+XMlp    c2p pls slp vcc sg13_hv_pmos w=400u l=5u ng=40   ; returns the 40 uA, so c2 does not depend on the shift
+XRdp    vcc slp gnd rppd w=2u l=28.8u         ; 3.75 kohm, 0.15 V; degeneration keeps its flicker off c2
+XMln    c2n pls sln vcc sg13_hv_pmos w=400u l=5u ng=40
+XRdn    vcc sln gnd rppd w=2u l=28.8u
 
 * pair, 4 x Nx=10 a side at 37 uA per device
 XQa1    c3n b3p e3p gnd npn13G2 Nx=10
