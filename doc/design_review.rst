@@ -22,8 +22,8 @@ targets whose output is committed in ``doc/review/``.
      - serious
      - Ic is 1.0 mA a side at tt (RE = 1.25 kohm on VE); the noise bench drives the chain from the loop model.
      - ``make review-noise`` (per-device contributions at tt and hot_low, 200 Hz, 1 kHz, 25 kHz):
-       input pair 6.7 pA/rtHz a side at hot_low and 200 Hz, total 13.4. signoff run: in_noise met at every
-       corner, worst 13.41 pA/rtHz at hot_low.
+       input pair 6.7 pA/rtHz a side at hot_low and 200 Hz. signoff run: in_noise met at every corner,
+       worst at hot_low (figure in the README).
    * - 2
      - rsil flicker noise of RE and RL1.
      - serious
@@ -35,9 +35,9 @@ targets whose output is committed in ``doc/review/``.
      - serious
      - Servo transconductor devices are 10000 um2 each (400 um2 was measured too noisy, see
        ``doc/notes/servo.md``); stage-2 sources are long devices.
-     - ``make review-noise``: servo pair 0.4 pA/rtHz, stage-2 sources 1.4 pA/rtHz each at tt and 200 Hz.
-       The stage-3 return sources into c2 (XMlp, XMln) give 2.7 pA/rtHz each at tt and 3.1 at hot_low; this is
-       the largest MOS term and the first place to gain noise margin.
+     - ``make review-noise``: servo pair 0.4 pA/rtHz and stage-2 trim sources 1.4 pA/rtHz each at tt and
+       200 Hz. The stage-3 return sources into c2 first gave 2.7 pA/rtHz each at tt and 3.1 at hot_low; they are
+       now long, degenerated copies of a matching master (pls line) and no longer among the largest terms.
    * - 4
      - Servo integrator output noise.
      - serious
@@ -49,6 +49,9 @@ targets whose output is committed in ``doc/review/``.
      - serious
      - Level-setting currents come from the VE/rppd line (pve); the trim adds PMOS current into c2.
      - signoff run: out_cm met, -5.1 to +4.9 mV over 20 samples at tt with the best code per sample.
+       ``make review-trim`` (20 samples): hot_low -5.0 to +5.3 mV with codes 6 to 8 and mid-code error
+       -17.9 to -2.0 mV; at cold_high one sample of 20 found no operating point (see the last line), and an
+       earlier run of the same bench before the last stage-3 change gave -4.0 to +4.9 mV with codes 6 to 8.
    * - 6
      - VE from iref times rppd leaves no margin on ve1_min and the cascode.
      - serious
@@ -117,5 +120,7 @@ targets whose output is committed in ``doc/review/``.
    * - own
      - One fresh operating point in about twenty failed with the servo closed.
      - serious
-     - rshunt = 1e14 in the sign-off options (``doc/notes/op_convergence.md``).
-     - signoff run: every sample of trim and inj converges at tt.
+     - rshunt = 1e14 in the sign-off options (``doc/notes/op_convergence.md``). Still open: the integrator's
+       picoamp nodes remain the weak point.
+     - signoff run: every sample of trim and inj converges at tt. ``make review-trim``: sample 18 of 20 at
+       cold_high still found no operating point.
