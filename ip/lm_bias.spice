@@ -10,7 +10,8 @@
 
 * iref diode and its sinks
 XMnref  iref iref gnd gnd sg13_hv_nmos w=25u l=10u ng=5 ; 10 uA at about 0.9 V; long for output resistance and low flicker
-XMnsi   ibinj iref gnd gnd sg13_hv_nmos w=25u l=10u ng=5 ; 10 uA to lm_inj, sets its full scale
+XMnsi   nsi iref gnd gnd sg13_hv_nmos w=25u l=10u ng=5   ; 10 uA to lm_inj, sets its full scale
+XMcsi   ibinj vcas nsi gnd sg13_hv_nmos w=25u l=2u ng=5   ; cascode, holds the sink at the diode's VDS
 XMnss   ibservo iref gnd gnd sg13_hv_nmos w=25u l=10u ng=5 ; 10 uA to lm_servo, whose tail copies its noise elevenfold
 XMnpi   pin iref gnd gnd sg13_hv_nmos w=25u l=10u ng=5  ; 10 uA feed for the delta-VBE cell
 

@@ -15,39 +15,24 @@ XRatm   ap an gnd rhigh w=1u l=70.6u             ; 100 kohm, N = 10
 XRatn   an outn gnd rhigh w=1u l=317.6u
 
 * OTA input pair and tail
-* The pair runs in weak inversion at 5.7 nA a side. The tail is 11 series units from nbias, 11.4 nA,
-* which sets Gm_ota and so the servo corner.
+* The pair runs in weak inversion at 5.7 nA a side. The tail is one long device on nbias, 11.4 nA,
+* which sets Gm_ota and so the servo corner; a series stack of short units left nodes at
+* nanoamps on which the operating point failed to converge.
 XMinp   dp ap otail gnd sg13_hv_nmos w=40u l=10u ng=4 as=40u*0.29u ad=40u*0.29u ps=2*(40u+0.29u) pd=2*(40u+0.29u)  ; 400 um2, 0.35 mV sigma(VT)
 XMinn   dn an otail gnd sg13_hv_nmos w=40u l=10u ng=4 as=40u*0.29u ad=40u*0.29u ps=2*(40u+0.29u) pd=2*(40u+0.29u)
-XMot1   otail nbias ot1 gnd sg13_hv_nmos w=1u l=10u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
-XMot2   ot1 nbias ot2 gnd sg13_hv_nmos w=1u l=10u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
-XMot3   ot2 nbias ot3 gnd sg13_hv_nmos w=1u l=10u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
-XMot4   ot3 nbias ot4 gnd sg13_hv_nmos w=1u l=10u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
-XMot5   ot4 nbias ot5 gnd sg13_hv_nmos w=1u l=10u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
-XMot6   ot5 nbias ot6 gnd sg13_hv_nmos w=1u l=10u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
-XMot7   ot6 nbias ot7 gnd sg13_hv_nmos w=1u l=10u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
-XMot8   ot7 nbias ot8 gnd sg13_hv_nmos w=1u l=10u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
-XMot9   ot8 nbias ot9 gnd sg13_hv_nmos w=1u l=10u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
-XMot10  ot9 nbias ot10 gnd sg13_hv_nmos w=1u l=10u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
-XMot11  ot10 nbias gnd gnd sg13_hv_nmos w=1u l=10u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
+XMot    otail nbias gnd gnd sg13_hv_nmos w=1u l=110u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
 
 * OTA loads and 1:100 output division
-* Each diode is 20 parallel units of 1u/10u and each output stack 5 series units, so the ratio is
-* a unit count. The output devices carry about 57 pA and set the integrator noise.
-XMldp   dp dp vcc vcc sg13_hv_pmos w=20u l=10u ng=20 as=20u*0.29u ad=20u*0.29u ps=2*(20u+0.29u) pd=2*(20u+0.29u)
-XMldn   dn dn vcc vcc sg13_hv_pmos w=20u l=10u ng=20 as=20u*0.29u ad=20u*0.29u ps=2*(20u+0.29u) pd=2*(20u+0.29u)
-XMcopy  dm dn vcc vcc sg13_hv_pmos w=20u l=10u ng=20 as=20u*0.29u ad=20u*0.29u ps=2*(20u+0.29u) pd=2*(20u+0.29u)
-XMldm   dm dm gnd gnd sg13_hv_nmos w=20u l=10u ng=20 as=20u*0.29u ad=20u*0.29u ps=2*(20u+0.29u) pd=2*(20u+0.29u)
-XMop1   op1 dp vcc vcc sg13_hv_pmos w=1u l=10u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
-XMop2   op2 dp op1 vcc sg13_hv_pmos w=1u l=10u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
-XMop3   op3 dp op2 vcc sg13_hv_pmos w=1u l=10u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
-XMop4   op4 dp op3 vcc sg13_hv_pmos w=1u l=10u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
-XMop5   vint dp op4 vcc sg13_hv_pmos w=1u l=10u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
-XMon5   vint dm on4 gnd sg13_hv_nmos w=1u l=10u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
-XMon4   on4 dm on3 gnd sg13_hv_nmos w=1u l=10u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
-XMon3   on3 dm on2 gnd sg13_hv_nmos w=1u l=10u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
-XMon2   on2 dm on1 gnd sg13_hv_nmos w=1u l=10u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
-XMon1   on1 dm gnd gnd sg13_hv_nmos w=1u l=10u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
+* Every device is made of 1u/20u units: each diode has 100 in parallel and each output device is one,
+* so the ratio is a unit count. The output devices carry about 57 pA and set the integrator noise. They
+* are single devices because series stacks at 57 pA left floating inner nodes on which the operating
+* point often failed to converge.
+XMldp   dp dp vcc vcc sg13_hv_pmos w=100u l=20u ng=100 as=100u*0.29u ad=100u*0.29u ps=2*(100u+0.29u) pd=2*(100u+0.29u)
+XMldn   dn dn vcc vcc sg13_hv_pmos w=100u l=20u ng=100 as=100u*0.29u ad=100u*0.29u ps=2*(100u+0.29u) pd=2*(100u+0.29u)
+XMcopy  dm dn vcc vcc sg13_hv_pmos w=100u l=20u ng=100 as=100u*0.29u ad=100u*0.29u ps=2*(100u+0.29u) pd=2*(100u+0.29u)
+XMldm   dm dm gnd gnd sg13_hv_nmos w=100u l=20u ng=100 as=100u*0.29u ad=100u*0.29u ps=2*(100u+0.29u) pd=2*(100u+0.29u)
+XMop    vint dp vcc vcc sg13_hv_pmos w=1u l=20u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
+XMon    vint dm gnd gnd sg13_hv_nmos w=1u l=20u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
 
 * integrator capacitor, 8 x 25 pF, 203 pF in all
 * The bottom plates go to vref rather than to ground. vint then follows vref, so the replica's noise
@@ -81,9 +66,9 @@ XMgn    q1cn vref sn sn sg13_hv_pmos w=2000u l=5u ng=200 as=2000u*0.29u ad=2000u
 * wire estimates
 Cw_ap    ap gnd 30f
 Cw_an    an gnd 30f
-Cw_dp    dp gnd 30f
-Cw_dn    dn gnd 30f
-Cw_dm    dm gnd 30f
+Cw_dp    dp gnd 60f
+Cw_dn    dn gnd 60f
+Cw_dm    dm gnd 60f
 Cw_vint  vint gnd 100f
 Cw_vgm   vgm gnd 100f
 Cw_vref  vref gnd 2p                             ; includes the capacitor bottom plates

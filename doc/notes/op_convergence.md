@@ -1,15 +1,23 @@
 # Operating points lost with the servo closed
 
 With the servo in the chain, about one fresh operating point in twenty failed: direct iteration, both gmin
-steppings, source stepping and the transient operating point all gave up, and ngspice blamed a bias HBT (Qa). It
-happened in mismatch samples of the trim and injector benches and at some offsets of the servo-range sweep. With
-the servo loop opened (vgm held by a source) or the servo removed, the same decks converged every time, so the
-cause is the integrator node and the OTA's output stacks, which carry about 57 pA. Their conductance is below
-ngspice's gmin, so a Newton step can leave those nodes nearly floating. Smaller gmin, more iterations, KLU, other
-pivot tolerances, nodesets and clamp diodes on the integrator did not help.
+steppings, source stepping and the transient operating point all gave up, and ngspice blamed a bias HBT (Qa).
+It happened in mismatch samples of the trim and injector benches and at some offsets of the servo-range sweep.
+With the servo loop opened (vgm held by a source) or the servo removed, the same decks converged every time.
+Smaller gmin, more iterations, KLU, other pivot tolerances, nodesets and clamp diodes on the integrator did not
+help.
 
-Fix: the sign-off options carry rshunt=1e14, 10 fS from every node to ground. All 20 samples of trim and inj then
-converge at tt. On a failing injector sample the shunt moved one output by 0.8 mV (1e15 moved it by 0.1 mV but
-did not cure every sample; 1e13 moved it by 7 mV). It has no visible effect on the noise, gain and VCE figures.
+The cause was the series stacks of short units in the servo OTA: the 1:100 output stacks at 57 pA and the
+11-unit tail stack at 11 nA. Their inner nodes float whenever a Newton step turns a stack off. Widening the
+output devices or replacing each stack with one long device made the failing samples converge.
+
+Fix, in two steps:
+
+1. The sign-off options carry rshunt=1e14, 10 fS from every node to ground. On a failing injector sample
+   this moved one output by 0.8 mV (1e13 moved it by 7 mV). It cured most samples but not all.
+2. The OTA now uses single devices: the output devices are one 1u/20u unit each against diodes of 100 such
+   units, and the tail is one 1u/110u device (11.4 nA at tt, Gm_ota 1.77 nS against 1.83 before). With both,
+   every sample of the trim and injector benches converged at tt and the trim bench at cold_high.
+
 The servo's sensitivity to femtoamp leakage is a property of the design, and it is kept in mind for the drawn
 servo.
