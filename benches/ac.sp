@@ -2,6 +2,7 @@ Laumag transimpedance, corners and input resistance through 10 Mohm
 .param pin_test=0 pin_trim=8 pin_code=0
 .include $ROOT/ip/laumag.spice
 .include $ROOT/benches/chip.spice
+.include $ROOT/benches/trim_static.spice
 .include $ROOT/benches/code_static.spice
 .include $ROOT/benches/drive10meg.spice
 

@@ -1,12 +1,29 @@
 Laumag injector full scale and bit weights into the real input, test high
-.param pin_test=1 pin_trim=8 pin_code=0
+.param pin_test=1 pin_trim=8
 .include $ROOT/ip/laumag.spice
 .include $ROOT/benches/chip.spice
-.include $ROOT/benches/code_static.spice
+.include $ROOT/benches/trim_static.spice
 .include $ROOT/benches/drive10meg.spice
 
 Vdp     drive_p 0 1.27
 Vdn     drive_n 0 1.27
+
+* the trapezoidal rule gets through the many-bit code edges, where gear stops on a time step
+.option method=trap
+
+* codes 0, 1, 2, 4, 8, 16, 32 and 63, 20 us each, 10 ns edges
+Vc0     code0_drive 0 pwl(0u 0 20u 0 20.01u {vdd} 40u {vdd} 40.01u 0 140u 0 140.01u {vdd} 160u {vdd})
+Vc1     code1_drive 0 pwl(0u 0 40u 0 40.01u {vdd} 60u {vdd} 60.01u 0 140u 0 140.01u {vdd} 160u {vdd})
+Vc2     code2_drive 0 pwl(0u 0 60u 0 60.01u {vdd} 80u {vdd} 80.01u 0 140u 0 140.01u {vdd} 160u {vdd})
+Vc3     code3_drive 0 pwl(0u 0 80u 0 80.01u {vdd} 100u {vdd} 100.01u 0 140u 0 140.01u {vdd} 160u {vdd})
+Vc4     code4_drive 0 pwl(0u 0 100u 0 100.01u {vdd} 120u {vdd} 120.01u 0 140u 0 140.01u {vdd} 160u {vdd})
+Vc5     code5_drive 0 pwl(0u 0 120u 0 120.01u {vdd} 160u {vdd})
+Rc0     code0_drive code0 1k
+Rc1     code1_drive code1 1k
+Rc2     code2_drive code2 1k
+Rc3     code3_drive code3 1k
+Rc4     code4_drive code4 1k
+Rc5     code5_drive code5 1k
 
 * bus ammeters between the DAC and the isolation switches
 Vap     injp_dac injp_sw 0
@@ -17,29 +34,7 @@ Xdut vcc 0 inp inn outp outn iref test code0 code1 code2 code3 code4 code5
 
 .control
 set num_threads=1
-op
-let supply = v(vcc)
-set vs = $&supply
-let delivered = (i(vap) - i(van)) / 2
-set at_zero = $&delivered
-
-* each bit alone
-foreach bit 0 1 2 3 4 5
-  alter vc$bit dc = $vs
-  op
-  let delivered = (i(vap) - i(van)) / 2
-  let weight = ($&delivered - $at_zero) * 1e9
-  echo "i_bit$bit = $&weight"
-  alter vc$bit dc = 0
-end
-
-* full scale
-foreach bit 0 1 2 3 4 5
-  alter vc$bit dc = $vs
-end
-op
-let delivered = (i(vap) - i(van)) / 2
-let full = ($&delivered - $at_zero) * 1e9
-echo "i_fs = $&full"
+tran 50n 160u 0 0.5u
+write inj.raw i(vap) i(van)
 .endc
 .end

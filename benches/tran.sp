@@ -2,6 +2,7 @@ Laumag whole-chain transient, injector toggled between codes 16 and 48 at 1 kHz
 .param pin_test=1 pin_trim=8
 .include $ROOT/ip/laumag.spice
 .include $ROOT/benches/chip.spice
+.include $ROOT/benches/trim_static.spice
 .include $ROOT/benches/drive10meg.spice
 
 Vdp     drive_p 0 1.27

@@ -2,6 +2,7 @@ Laumag collector-emitter map, clipped 1 kHz sine and a 2 mA impulse through the 
 .param pin_test=0 pin_trim=8 pin_code=0
 .include $ROOT/ip/laumag.spice
 .include $ROOT/benches/chip.spice
+.include $ROOT/benches/trim_static.spice
 .include $ROOT/benches/code_static.spice
 .include $ROOT/benches/loop.spice
 

@@ -2,6 +2,7 @@ Laumag collector-emitter map at the two end trim codes, clipped 1 kHz sine throu
 .param pin_test=0 pin_trim=0 pin_code=0
 .include $ROOT/ip/laumag.spice
 .include $ROOT/benches/chip.spice
+.include $ROOT/benches/trim_static.spice
 .include $ROOT/benches/code_static.spice
 .include $ROOT/benches/loop.spice
 
@@ -15,7 +16,11 @@ Xdut vcc 0 inp inn outp outn iref test code0 code1 code2 code3 code4 code5
 set num_threads=1
 tran 1u 2.6m 0 0.5u
 write vce_trim00.raw all
-alter vtrim dc = 15
+let level = v(vcc)[0]
+alter vtr0 dc = $&level
+alter vtr1 dc = $&level
+alter vtr2 dc = $&level
+alter vtr3 dc = $&level
 tran 1u 2.6m 0 0.5u
 write vce_trim15.raw all
 .endc

@@ -184,21 +184,65 @@ def supply():
     return float(text)
 
 
+TRIM_SLOT = 20e-6
+TRIM_WINDOW = 5e-6
+
+
 def trim():
+    """Output common mode at each code of the stepped trim transient.
+
+    Each code holds for TRIM_SLOT; its level is the mean over the last
+    TRIM_WINDOW of the slot, once the step has settled.
+    """
     half = supply() / 2
-    plot = rawfile.read_plot(run_folder() / "trim.raw", "dc")
-    codes = np.rint(plot.scale).astype(int)
-    if list(codes) != list(range(16)):
-        raise PostError(f"trim sweep holds codes {list(codes)}, not 0 to 15")
+    plot = rawfile.read_plot(run_folder() / "trim.raw", "tran")
+    time = plot.scale
+    if time[-1] < 16 * TRIM_SLOT * (1 - 1e-6):
+        raise PostError(f"trim transient ends at {time[-1]:g} s, before the last code")
     common = (plot["v(outp)"] + plot["v(outn)"]) / 2 - half
-    code = int(np.argmin(np.abs(common)))
-    figure("cm_err", common[code] * 1e3)
+    levels = []
+    for code in range(16):
+        end = (code + 1) * TRIM_SLOT
+        inside = (time >= end - TRIM_WINDOW) & (time <= end - 0.02 * TRIM_SLOT)
+        if np.count_nonzero(inside) < 5:
+            raise PostError(f"too few points to read trim code {code}")
+        levels.append(float(np.mean(common[inside])))
+    levels = np.array(levels)
+    code = int(np.argmin(np.abs(levels)))
+    figure("cm_err", levels[code] * 1e3)
     figure("code", code)
-    figure("cm_mid", common[8] * 1e3)
+    figure("cm_mid", levels[8] * 1e3)
+
+
+INJ_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
+INJ_SLOT = 20e-6
+
+
+def inj():
+    """Bit weights and full scale in nA from the stepped-code transient.
+
+    Each code of INJ_CODES holds for INJ_SLOT; the delivered current is the
+    mean over the last quarter of its slot.
+    """
+    plot = rawfile.read_plot(run_folder() / "inj.raw", "tran")
+    time = plot.scale
+    if time[-1] < len(INJ_CODES) * INJ_SLOT * (1 - 1e-6):
+        raise PostError(f"injector transient ends at {time[-1]:g} s, before the last code")
+    delivered = (plot["i(vap)"] - plot["i(van)"]) / 2 * 1e9
+    level = {}
+    for slot, code in enumerate(INJ_CODES):
+        end = (slot + 1) * INJ_SLOT
+        inside = (time >= end - INJ_SLOT / 4) & (time <= end - 0.02 * INJ_SLOT)
+        if np.count_nonzero(inside) < 5:
+            raise PostError(f"too few points to read injector code {code}")
+        level[code] = float(np.mean(delivered[inside]))
+    for bit in range(6):
+        figure(f"i_bit{bit}", level[2 ** bit] - level[0])
+    figure("i_fs", level[63] - level[0])
 
 
 BENCHES = {"noise": noise, "ac": ac, "tran": tran, "vce": vce, "servo": servo,
-           "thd": thd, "trim": trim, "vcetrim": vcetrim}
+           "thd": thd, "trim": trim, "vcetrim": vcetrim, "inj": inj}
 
 
 def main(argv):

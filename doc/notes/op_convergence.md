@@ -21,3 +21,11 @@ Fix, in two steps:
 
 The servo's sensitivity to femtoamp leakage is a property of the design, and it is kept in mind for the drawn
 servo.
+
+Even then, a fresh operating point after a step of the trim or code pins failed now and then (2 of 20 trim
+samples in one CI run), because ngspice starts each such point over with gmin stepping. The trim and injector
+benches therefore take one operating point and step their pins in a transient, as a tester would: the trim code
+every 20 us (the common mode settles in well under 5 us) and the injector codes 0, 1, 2, 4, 8, 16, 32 and 63
+every 20 us. The injector figures agree with the old operating-point bench (bit 5 from 316.82 to 322.94 nA over
+the same 20 samples). The injector transient uses the trapezoidal rule, because gear stopped on a time step
+where five code pins switch together.
