@@ -23,16 +23,16 @@ XMinn   dn an otail gnd sg13_hv_nmos w=40u l=10u ng=4 as=40u*0.29u ad=40u*0.29u 
 XMot    otail nbias gnd gnd sg13_hv_nmos w=1u l=110u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
 
 * OTA loads and 1:100 output division
-* Every device is made of 1u/20u units: each diode has 100 in parallel and each output device is one,
+* Every device is made of 1u/60u units: each diode has 100 in parallel and each output device is one,
 * so the ratio is a unit count. The output devices carry about 57 pA and set the integrator noise. They
 * are single devices because series stacks at 57 pA left floating inner nodes on which the operating
 * point often failed to converge.
-XMldp   dp dp vcc vcc sg13_hv_pmos w=100u l=20u ng=100 as=100u*0.29u ad=100u*0.29u ps=2*(100u+0.29u) pd=2*(100u+0.29u)
-XMldn   dn dn vcc vcc sg13_hv_pmos w=100u l=20u ng=100 as=100u*0.29u ad=100u*0.29u ps=2*(100u+0.29u) pd=2*(100u+0.29u)
-XMcopy  dm dn vcc vcc sg13_hv_pmos w=100u l=20u ng=100 as=100u*0.29u ad=100u*0.29u ps=2*(100u+0.29u) pd=2*(100u+0.29u)
-XMldm   dm dm gnd gnd sg13_hv_nmos w=100u l=20u ng=100 as=100u*0.29u ad=100u*0.29u ps=2*(100u+0.29u) pd=2*(100u+0.29u)
-XMop    vint dp vcc vcc sg13_hv_pmos w=1u l=20u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
-XMon    vint dm gnd gnd sg13_hv_nmos w=1u l=20u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
+XMldp   dp dp vcc vcc sg13_hv_pmos w=100u l=60u ng=100 as=100u*0.29u ad=100u*0.29u ps=2*(100u+0.29u) pd=2*(100u+0.29u)
+XMldn   dn dn vcc vcc sg13_hv_pmos w=100u l=60u ng=100 as=100u*0.29u ad=100u*0.29u ps=2*(100u+0.29u) pd=2*(100u+0.29u)
+XMcopy  dm dn vcc vcc sg13_hv_pmos w=100u l=60u ng=100 as=100u*0.29u ad=100u*0.29u ps=2*(100u+0.29u) pd=2*(100u+0.29u)
+XMldm   dm dm gnd gnd sg13_hv_nmos w=100u l=60u ng=100 as=100u*0.29u ad=100u*0.29u ps=2*(100u+0.29u) pd=2*(100u+0.29u)
+XMop    vint dp vcc vcc sg13_hv_pmos w=1u l=60u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
+XMon    vint dm gnd gnd sg13_hv_nmos w=1u l=60u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
 
 * integrator capacitor, 8 x 25 pF, 203 pF in all
 * The bottom plates go to vref rather than to ground. vint then follows vref, so the replica's noise

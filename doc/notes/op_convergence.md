@@ -15,7 +15,7 @@ Fix, in two steps:
 
 1. The sign-off options carry rshunt=1e14, 10 fS from every node to ground. On a failing injector sample
    this moved one output by 0.8 mV (1e13 moved it by 7 mV). It cured most samples but not all.
-2. The OTA now uses single devices: the output devices are one 1u/20u unit each against diodes of 100 such
+2. The OTA now uses single devices: the output devices are one 1u/60u unit each against diodes of 100 such
    units, and the tail is one 1u/110u device (11.4 nA at tt, Gm_ota 1.77 nS against 1.83 before). With both,
    every sample of the trim and injector benches converged at tt and the trim bench at cold_high.
 

@@ -46,3 +46,11 @@ At fast_hot an operating point with a 35 uA offset did not converge, and the con
 back to a transient operating point. The offset null is therefore shown in `lm_servo_settle.sp` as a step response
 in transient. A 35 uA step clips the outputs, the OTA slews vint at 0.4 to 0.6 V/s, and the loop settles to 10 mV
 in 0.7 to 1.5 s.
+
+## Integrator gain after the stacks became single devices
+
+The OTA's series stacks were replaced by single devices so that the chain's operating point converges (see
+the note on operating points). With 1u/20u units the integrator's DC gain fell, the servo left 38 mV of
+differential offset at fast_hot, and the THD there fell to -46.6 dBc (signoff run, schematic). Units of 1u/60u
+(100 in each diode) bring it to about 31 mV and -48.2 dBc. The rest of the offset comes from the drain-voltage
+difference between the 1:100 mirror diodes and their output devices; a cascoded output is the next step.
