@@ -42,7 +42,7 @@ targets whose output is committed in ``doc/review/``.
      - Servo integrator output noise.
      - serious
      - 203 pF of cap_cmim, N = 10, Gm_ota 1.5 to 2.4 nS.
-     - ``make review-noise``: integrator output stacks 1.4 pA/rtHz each at tt and 200 Hz, above the plan's
+     - ``make review-noise``: integrator output devices 1.4 pA/rtHz each at tt and 200 Hz, above the plan's
        1.5 pA/rtHz for the whole servo (about 2.5 in all). The total still meets in_noise.
    * - 5
      - Output common mode set by iref currents in rppd, untrimmable at corners.
@@ -80,13 +80,15 @@ targets whose output is committed in ``doc/review/``.
      - The servo range must cover a 4-sigma loop offset current (41 uA at cold_high).
      - serious
      - Servo range of about +-45 to 55 uA (lm_servo block bench).
-     - ``make review-servo-range`` (offset in the p-side bases of a test copy of lm_stage1): see
-       ``doc/review/servo_range.txt``. At tt the output is held up to +51.9 and -43.8 uA of loop current.
+     - ``make review-servo-range`` (offset in the p-side bases of a test copy of lm_stage1, one operating
+       point each 0.25 mV): at cold_high the output is held up to +51.2 and -44.8 uA of loop current, so
+       the 41 uA is covered with 4 uA to spare on the negative side (run before the last change to the servo
+       OTA's unit length; ``doc/review/servo_range.txt`` holds the latest run).
    * - 11
      - Lower -3 dB point at cold_high.
      - minor
      - rppd degeneration in the servo, f_L about 18 Hz at tt.
-     - signoff run: f_low 37.8 Hz at cold_high.
+     - signoff run: f_low 35.7 Hz at cold_high.
    * - 12
      - Input resistance at hot_low.
      - minor
@@ -97,8 +99,8 @@ targets whose output is committed in ``doc/review/``.
      - serious
      - The tran bench steps bit 5 alone (codes 16 and 48, 320 nA, about 0.55 V at the output at tt). Each bit
        is a project row (inj_bit0 to inj_bit5, 10 nA times 2^n within 5%, 20 samples).
-     - signoff run: all six bits met; bit 0 worst 10.46 nA. The iref mirrors were lengthened to L = 10 um for
-       it (bit 0 had reached 10.71 nA).
+     - signoff run: all six bits met; bit 0 from 9.89 to 10.45 nA. The iref mirrors were lengthened to L = 10 um and the
+       injector's bias sink cascoded for it (bit 0 had reached 10.71 nA).
    * - 2.2
      - Stage-3 VCE over 1.5 V cold once the trim moves c2.
      - serious

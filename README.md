@@ -36,23 +36,23 @@ corner is named. The model row has no model yet.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| in_noise (200 Hz to 30 kHz) | at most 16 pA/rtHz | 13.41 | hot_low | schematic |
-| in_noise_1k (stretch) | at most 12 pA/rtHz | 6.07 | hot_low | schematic |
-| zt_1k | at least 1.0 mV/nA | 1.34 (tt 1.75) | hot_low | schematic |
-| f_low | at most 50 Hz | 37.8 | cold_high | schematic |
-| f_high | at least 30 kHz | 282 | hot_low | schematic |
+| in_noise (200 Hz to 30 kHz) | at most 16 pA/rtHz | 12.76 | hot_low | schematic |
+| in_noise_1k (stretch) | at most 12 pA/rtHz | 5.91 | hot_low | schematic |
+| zt_1k | at least 1.0 mV/nA | 1.35 (tt 1.76) | hot_low | schematic |
+| f_low | at most 50 Hz | 35.7 | cold_high | schematic |
+| f_high | at least 30 kHz | 278 | slow_cold | schematic |
 | rin_1k | at most 100 ohm | 83.9 | hot_low | schematic |
-| out_cm after trim | within +-50 mV | -5.1 | tt, 20 samples | schematic |
-| inj_fs | 598.5 to 661.5 nA | 631.4 to 643.6 | tt, 20 samples | schematic |
-| power | at most 16 mW | 10.87 | tt | schematic |
-| vce_max | at most 1.5 V | 1.385 | slow_cold | schematic |
+| out_cm after trim | within +-50 mV | -5.3 to +5.4 | tt, 20 samples | schematic |
+| inj_fs | 598.5 to 661.5 nA | 626.6 to 637.3 | tt, 20 samples | schematic |
+| power | at most 16 mW | 10.91 | tt | schematic |
+| vce_max | at most 1.5 V | 1.382 | fast_hot | schematic |
 | ve1_min | at least 1.1 V | 1.211 | cold_high | schematic |
-| func_tt, func (zt_tran) | at least 1.0 mV/nA | 1.75 at tt, 1.32 worst | hot_low | schematic |
-| servo_pm | at least 60 deg | 91.0 | hot_low | schematic |
-| thd (stretch) | at most -50 dBc | -50.1 | hot_low | schematic |
+| func_tt, func (zt_tran) | at least 1.0 mV/nA | 1.76 at tt, 1.32 worst | hot_low | schematic |
+| servo_pm | at least 60 deg | 90.0 | cold_high | schematic |
+| thd (stretch) | at most -50 dBc | -48.2, missed (tt -56.1) | fast_hot | schematic |
 | model_zt | at most 0.5 dB | not built | | pending |
-| inj_bit0 to inj_bit5 (project rows) | 10 nA x 2^n within 5% | bit 0: 10.46 nA | tt, 20 samples | schematic |
-| vce_trim (project row) | at most 1.5 V | 1.476 | cold_high | schematic |
+| inj_bit0 to inj_bit5 (project rows) | 10 nA x 2^n within 5% | bit 0: 9.89 to 10.45 nA | tt, 20 samples | schematic |
+| vce_trim (project row) | at most 1.5 V | 1.477 | cold_high | schematic |
 
 Open items are listed in `signoff/pending`, which CI prints. The design review record is in
 `doc/design_review.rst`, and design failures met on the way are in `doc/notes/`.
@@ -68,8 +68,8 @@ make test    # what CI runs: pytest, the cascode test cell, the whole sign-off, 
 injector steps between codes 16 and 48 at 1 kHz. The project needs `signoff`, the machine's sign-off command, and
 ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is
 signed off; while rows or parts stand in `signoff/pending` it ends in SIGNOFF OPEN. `.ci/run` installs the
-Python packages, checks that ngspice and signoff exist and runs `make test`; the last CI run took about 9
-minutes on 8 cores.
+Python packages, checks that ngspice and signoff exist and runs `make test`; the last CI run took 204 s on 8
+cores.
 
 Other targets: `make tables` regenerates the sizing tables in `sizing/tables/`, `make review` writes the
 design-review runs to `doc/review/` (noise contributions, DC map of every HBT, iref at +-3%, servo range), and
