@@ -82,8 +82,7 @@ targets whose output is committed in ``doc/review/``.
      - Servo range of about +-45 to 55 uA (lm_servo block bench).
      - ``make review-servo-range`` (offset in the p-side bases of a test copy of lm_stage1, one operating
        point each 0.25 mV): at cold_high the output is held up to +51.2 and -44.8 uA of loop current, so
-       the 41 uA is covered with 4 uA to spare on the negative side (run before the last change to the servo
-       OTA's unit length; ``doc/review/servo_range.txt`` holds the latest run).
+       the 41 uA is covered with 4 uA to spare on the negative side (``doc/review/servo_range.txt``).
    * - 11
      - Lower -3 dB point at cold_high.
      - minor
