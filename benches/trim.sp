@@ -5,6 +5,9 @@ Laumag output common mode at each of the 16 trim codes, loop as source
 .include $ROOT/benches/code_static.spice
 .include $ROOT/benches/loop.spice
 
+* the trapezoidal rule gets through the code edges, where gear stops on a time step
+.option method=trap
+
 * trim code stepped from 0 to 15, 20 us a code, 10 ns edges
 Vtr0    trim0_drive 0 pulse(0 {vdd} 20u 10n 10n 19.99u 40u)
 Vtr1    trim1_drive 0 pulse(0 {vdd} 40u 10n 10n 39.99u 80u)

@@ -49,9 +49,8 @@ targets whose output is committed in ``doc/review/``.
      - serious
      - Level-setting currents come from the VE/rppd line (pve); the trim adds PMOS current into c2.
      - signoff run: out_cm met, -5.1 to +4.9 mV over 20 samples at tt with the best code per sample.
-       ``make review-trim`` (20 samples): hot_low -5.0 to +5.3 mV with codes 6 to 8 and mid-code error
-       -17.9 to -2.0 mV; at cold_high one sample of 20 found no operating point (see the last line), and an
-       earlier run of the same bench before the last stage-3 change gave -4.0 to +4.9 mV with codes 6 to 8.
+       ``make review-trim`` (20 samples): cold_high -4.9 to +4.2 mV with codes 6 and 7 (mid-code -20.9 to
+       -5.9 mV), hot_low -5.1 to +4.8 mV with codes 6 to 8 (mid-code -15.6 to +0.9 mV). No code at 0 or 15.
    * - 6
      - VE from iref times rppd leaves no margin on ve1_min and the cascode.
      - serious
@@ -121,7 +120,8 @@ targets whose output is committed in ``doc/review/``.
    * - own
      - One fresh operating point in about twenty failed with the servo closed.
      - serious
-     - rshunt = 1e14 in the sign-off options (``doc/notes/op_convergence.md``). Still open: the integrator's
-       picoamp nodes remain the weak point.
-     - signoff run: every sample of trim and inj converges at tt. ``make review-trim``: sample 18 of 20 at
-       cold_high still found no operating point.
+     - Single devices in the servo OTA, rshunt = 1e14, and trim and injector benches that step their pins in
+       one transient (``doc/notes/op_convergence.md``). Still open: the injector transient stops on code
+       edges at hot_low and cold_high (pending ``inj_corners``).
+     - signoff run: every sample of trim and inj runs at tt. ``make review-trim``: all 20 samples run at
+       cold_high and hot_low.
