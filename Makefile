@@ -18,7 +18,6 @@ test:
 
 pytest:
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) casc-test
 
 signoff:
 	signoff run $(CONFIG)

@@ -186,56 +186,46 @@ def supply():
 
 TRIM_SLOT = 20e-6
 TRIM_WINDOW = 5e-6
+INJ_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
+INJ_SLOT = 20e-6
+
+
+def slot_means(plot, trace, slots, slot_length, window, what):
+    """Mean of trace over the last window of each of a stepped transient's slots.
+
+    The last 2% of each slot is left out, so no mean reaches the next edge.
+    """
+    time = plot.scale
+    if time[-1] < slots * slot_length * (1 - 1e-6):
+        raise PostError(f"{what} transient ends at {time[-1]:g} s, before its last slot")
+    means = []
+    for slot in range(slots):
+        end = (slot + 1) * slot_length
+        inside = (time >= end - window) & (time <= end - 0.02 * slot_length)
+        if np.count_nonzero(inside) < 5:
+            raise PostError(f"too few points to read {what} slot {slot}")
+        means.append(float(np.mean(trace[inside])))
+    return np.array(means)
 
 
 def trim():
-    """Output common mode at each code of the stepped trim transient.
-
-    Each code holds for TRIM_SLOT; its level is the mean over the last
-    TRIM_WINDOW of the slot, once the step has settled.
-    """
+    """Output common mode at each code of the stepped trim transient (one code a slot)."""
     half = supply() / 2
     plot = rawfile.read_plot(run_folder() / "trim.raw", "tran")
-    time = plot.scale
-    if time[-1] < 16 * TRIM_SLOT * (1 - 1e-6):
-        raise PostError(f"trim transient ends at {time[-1]:g} s, before the last code")
     common = (plot["v(outp)"] + plot["v(outn)"]) / 2 - half
-    levels = []
-    for code in range(16):
-        end = (code + 1) * TRIM_SLOT
-        inside = (time >= end - TRIM_WINDOW) & (time <= end - 0.02 * TRIM_SLOT)
-        if np.count_nonzero(inside) < 5:
-            raise PostError(f"too few points to read trim code {code}")
-        levels.append(float(np.mean(common[inside])))
-    levels = np.array(levels)
+    levels = slot_means(plot, common, 16, TRIM_SLOT, TRIM_WINDOW, "trim")
     code = int(np.argmin(np.abs(levels)))
     figure("cm_err", levels[code] * 1e3)
     figure("code", code)
     figure("cm_mid", levels[8] * 1e3)
 
 
-INJ_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
-INJ_SLOT = 20e-6
-
-
 def inj():
-    """Bit weights and full scale in nA from the stepped-code transient.
-
-    Each code of INJ_CODES holds for INJ_SLOT; the delivered current is the
-    mean over the last quarter of its slot.
-    """
+    """Bit weights and full scale in nA from the stepped-code transient (INJ_CODES, one a slot)."""
     plot = rawfile.read_plot(run_folder() / "inj.raw", "tran")
-    time = plot.scale
-    if time[-1] < len(INJ_CODES) * INJ_SLOT * (1 - 1e-6):
-        raise PostError(f"injector transient ends at {time[-1]:g} s, before the last code")
     delivered = (plot["i(vap)"] - plot["i(van)"]) / 2 * 1e9
-    level = {}
-    for slot, code in enumerate(INJ_CODES):
-        end = (slot + 1) * INJ_SLOT
-        inside = (time >= end - INJ_SLOT / 4) & (time <= end - 0.02 * INJ_SLOT)
-        if np.count_nonzero(inside) < 5:
-            raise PostError(f"too few points to read injector code {code}")
-        level[code] = float(np.mean(delivered[inside]))
+    means = slot_means(plot, delivered, len(INJ_CODES), INJ_SLOT, INJ_SLOT / 4, "injector")
+    level = dict(zip(INJ_CODES, means))
     for bit in range(6):
         figure(f"i_bit{bit}", level[2 ** bit] - level[0])
     figure("i_fs", level[63] - level[0])
