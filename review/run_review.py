@@ -56,16 +56,23 @@ def header(corner):
     ])
 
 
-def fixtures(ip_file="ip/laumag.spice", test=0, trim=8):
+CELLS = ("lm_bias", "lm_stage1", "lm_stage2", "lm_stage3", "lm_servo", "lm_inj")
+
+
+def fixtures(stage1=None):
+    """The chain and the bench fixtures, at trim code 8 with test low.
+
+    stage1 names a test copy of lm_stage1 to use in place of the block.
+    """
+    cells = [REPO / "ip" / f"{cell}.spice" for cell in CELLS]
+    if stage1 is not None:
+        cells[CELLS.index("lm_stage1")] = stage1
     return "\n".join([
-        f".param pin_test={test} pin_trim={trim} pin_code=0",
-        f".include {REPO / ip_file}",
-        *(f".include {REPO / 'ip' / (cell + '.spice')}" for cell in (
-            "lm_bias", "lm_stage1", "lm_stage2", "lm_stage3", "lm_servo", "lm_inj")
-          if ip_file == "ip/laumag.spice"),
-        f".include {REPO / 'benches/chip.spice'}",
-        f".include {REPO / 'benches/code_static.spice'}",
-        f".include {REPO / 'benches/loop.spice'}",
+        ".param pin_test=0 pin_trim=8 pin_code=0",
+        f".include {REPO / 'ip/laumag.spice'}",
+        *(f".include {cell}" for cell in cells),
+        *(f".include {REPO / 'benches' / fixture}" for fixture in (
+            "chip.spice", "trim_static.spice", "code_static.spice", "loop.spice")),
     ])
 
 
@@ -128,10 +135,10 @@ def noise(selected):
     return lines
 
 
-def operating_point(corner, iref_scale=1.0, extra=""):
+def operating_point(corner, iref_scale=1.0):
     deck = "\n".join([
         "Laumag operating point",
-        header(corner), fixtures(), CHAIN, extra,
+        header(corner), fixtures(), CHAIN,
         ".control", "set num_threads=1",
         f"alter iref dc = {10e-6 * iref_scale:.6g}",
         "op", "write op.raw all", ".endc", ".end", ""])
@@ -209,17 +216,10 @@ def servo_range(selected):
     lines = ["corner     side  offset mV  loop current uA  vout diff mV"]
     for name in selected:
         corner = corners()[name]
-        cells = "\n".join(f".include {REPO / 'ip' / (cell + '.spice')}" for cell in (
-            "lm_bias", "lm_stage2", "lm_stage3", "lm_servo", "lm_inj"))
         deck = "\n".join([
             "Laumag servo range, offset in the p-side bases (test copy)",
             header(corner),
-            ".param pin_test=0 pin_trim=8 pin_code=0",
-            f".include {REPO / 'ip/laumag.spice'}", cells,
-            f".include {BUILD / 'lm_stage1_offset.spice'}",
-            f".include {REPO / 'benches/chip.spice'}",
-            f".include {REPO / 'benches/code_static.spice'}",
-            f".include {REPO / 'benches/loop.spice'}",
+            fixtures(stage1=BUILD / "lm_stage1_offset.spice"),
             CHAIN,
             ".control", "set num_threads=1",
             *point_lines(OFFSETS), ".endc", ".end", ""])
