@@ -36,8 +36,8 @@ targets whose output is committed in ``doc/review/``.
      - Servo transconductor devices are 10000 um2 each (400 um2 was measured too noisy, see
        ``doc/notes/servo.md``); stage-2 sources are long devices.
      - ``make review-noise``: stage-2 trim sources 1.4 pA/rtHz each at tt and 200 Hz; the servo pair is
-       below 1.4 there (not among the twelve largest terms) and 0.54 at 1 kHz. The stage-3 return sources into c2 first gave 2.7 pA/rtHz each at tt and 3.1 at hot_low; they are
-       now long, degenerated copies of a matching master (pls line) and no longer among the largest terms.
+       below 1.4 there (not among the twelve largest terms) and 0.54 at 1 kHz. The stage-3 return sources into c2 first gave
+       2.7 pA/rtHz each at tt and 3.1 at hot_low; they are now long, degenerated copies of a matching master (pls line) and no longer among the largest terms.
    * - 4
      - Servo integrator output noise.
      - serious
