@@ -68,7 +68,7 @@ make test    # what CI runs: pytest, the cascode test cell, the whole sign-off, 
 injector steps between codes 16 and 48 at 1 kHz. The project needs `signoff`, the machine's sign-off command, and
 ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is
 signed off; while rows or parts stand in `signoff/pending` it ends in SIGNOFF OPEN. `.ci/run` installs the
-Python packages, checks that ngspice and signoff exist and runs `make test`; the last CI run took 220 s on 8
+Python packages, checks that ngspice and signoff exist and runs `make test`; the last CI run took 199 s on 8
 cores.
 
 Other targets: `make tables` regenerates the sizing tables in `sizing/tables/`, `make review` writes the
