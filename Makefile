@@ -2,8 +2,9 @@
 
 PYTHON ?= python3
 CONFIG = signoff/laumag.toml
+STAGE1 = signoff/lm_stage1.toml
 
-.PHONY: run test pytest signoff pending tables review review-noise review-dcmap review-iref review-servo-range review-trim casc-test
+.PHONY: run test pytest signoff pending tables review review-noise review-dcmap review-iref review-servo-range review-trim layout crossings review-opcount review-psrr review-startup
 
 run:
 	signoff sim $(CONFIG) tran --corner tt
@@ -12,14 +13,16 @@ run:
 # status is the sign-off's
 test:
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) casc-test
-	status=0; signoff run $(CONFIG) || status=$$?; \
+	$(MAKE) layout
+	status=0; signoff run $(STAGE1) || status=$$?; \
+	signoff run $(CONFIG) || status=$$?; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	signoff run $(STAGE1)
 	signoff run $(CONFIG)
 
 pending:
@@ -29,12 +32,27 @@ pending:
 tables:
 	$(PYTHON) sizing/make_tables.py --run-folder build/sizing --tables sizing/tables
 
-# the stage-1 cascode, isolated with its body on its source, read by the extraction
-casc-test:
-	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/casc_test/make_gds.py
-	signoff run layout/casc_test/casc_test.toml --only drawn
+# drawn first stage, build/gds/lm_stage1.gds; its kit cells come from $PYTHON_EXE (KLayout)
+layout:
+	$(PYTHON) layout/lm_stage1/draw.py
 
 # design-review runs, written to doc/review/ (longer than CI)
+# crossings runs each block's shortest bench at the eight corners of review/crossings.toml
+crossings:
+	$(PYTHON) review/run_review.py crossings
+
+# supply rejection over 20 mismatch samples at tt
+review-psrr:
+	$(PYTHON) review/run_review.py psrr
+
+# power-up with 20 mismatch samples at tt and cold_high, so the servo has an offset to null
+review-startup:
+	$(PYTHON) review/run_review.py startup
+
+# how the operating points of the last whole sign-off's sampled runs were reached
+review-opcount:
+	$(PYTHON) review/run_review.py opcount
+
 review: review-noise review-dcmap review-iref review-servo-range review-trim
 
 review-noise:

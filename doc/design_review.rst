@@ -1,11 +1,15 @@
 Design review record
 ====================
 
-This table follows the findings of the design review of the plan (section "Design review of the plan") and the
-three cases of the second review. Each line gives the failing case, how serious it is, what the design does
-about it, and the test or run that covers it with its present result. All figures are from the schematic
-(no layout is drawn yet). "signoff run" is ``signoff run signoff/laumag.toml``; the review runs are make
-targets whose output is committed in ``doc/review/``.
+Three reviews have found faults in Laumag so far: the review of the plan, the review of the first cut, and a
+review of the symmetric servo that replaced the first cut's servo. Each table below gives the failing case, how
+serious it is, what the design does about it, and the test or run that covers it with its present result.
+"signoff run" is ``signoff run signoff/laumag.toml``, in which the first stage is simulated from its extracted
+layout and every other block from its schematic. "signoff sim" figures name their bench and corner. The review
+runs are make targets whose output is committed in ``doc/review/``.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +33,8 @@ targets whose output is committed in ``doc/review/``.
      - serious
      - RE and RL1 are 10 um wide rsil, chosen from ``sizing/tables/res_noise.txt`` (flicker 0.73 times thermal).
      - ``make review-noise``: RL1 3.3 and RE 2.3 pA/rtHz each at tt and 200 Hz, about the thermal values.
-       The extracted-layout run is open (pending ``stage1_layout``).
+       With the first stage extracted (RE and RL as 10 and 6 drawn segments a side), in_noise at hot_low
+       is 12.75 pA/rtHz against 12.76 on the schematic (signoff sim, ac and noise benches).
    * - 3
      - sg13_hv PMOS 1/f in the servo transconductor and stage-2 sources.
      - serious
@@ -60,9 +65,11 @@ targets whose output is committed in ``doc/review/``.
    * - 7
      - A substrate cascode would need a gate above vcc at slow_cold.
      - serious
-     - Cascodes are sg13_hv NMOS with the body on the source in an isolation box. A one-device test cell was
-       extracted and matched by the sign-off (``doc/notes/isolated_cascode.md``, ``make casc-test``).
+     - Cascodes are sg13_hv NMOS with the body on the source, each in its own isolation box. A one-device test
+       cell was extracted and matched first (``doc/notes/isolated_cascode.md``); the drawn first stage now holds
+       both cascodes and the test cell is gone.
      - ``make review-dcmap``: cascode VGS 0.71 to 0.94 V, VDS 0.51 to 1.28 V, stage-1 VCB at least -0.36 V.
+       ``signoff run signoff/lm_stage1.toml``: DRC clean and LVS match with both boxes drawn.
    * - 8
      - Overload drives the cut-off stage-2 side towards vcc.
      - serious
@@ -72,9 +79,11 @@ targets whose output is committed in ``doc/review/``.
    * - 9
      - A milliamp impulse reverse-biases emitter-base junctions past BVEBO.
      - serious
-     - Anti-parallel clamps across inp/inn and across c1p/c1n, and collector-to-emitter clamps (case 3).
-     - signoff run, vce bench with 2 mA for 100 us through the loop: most negative VBE -0.93 V (a clamp
-       diode at the cold corners) against BVEBO 1.0 V minimum, so the margin is small.
+     - Anti-parallel clamps across inp/inn, c1p/c1n, c2p/c2n and c3p/c3n, and collector-to-emitter clamps
+       (case 2.3). Since the review of the first cut (R6) each is a base-collector diode.
+     - vce bench, 2 mA for 100 us through the loop in a run of its own: most negative VBE -0.22 V (an
+       input-pair device at hot_low; signoff sim at all five corners), against -0.93 V with the first cut's
+       emitter-base clamps.
    * - 10
      - The servo range must cover a 4-sigma loop offset current (41 uA at cold_high).
      - serious
@@ -91,7 +100,9 @@ targets whose output is committed in ``doc/review/``.
      - Input resistance at hot_low.
      - minor
      - Ic 1.0 mA at tt.
-     - signoff run: rin_1k 83.9 ohm at hot_low. The wiring resistance comes with the drawn stage.
+     - The drawn stage's input wiring is 57 and 58 mohm a side at typical sheet and 27 C, 111 and 112 mohm at
+       the high sheet and 85 C (``doc/notes/stage1_layout.md``). The top level carries the high-sheet values as
+       resistors at every corner. signoff sim, ac bench, first stage extracted: rin_1k 84.5 ohm at hot_low.
    * - 2.1
      - Wrong DAC bit weights pass i_fs; the tester's step must be known and keep the output linear.
      - serious
@@ -125,3 +136,144 @@ targets whose output is committed in ``doc/review/``.
        edges at hot_low and cold_high (pending ``inj_corners``).
      - signoff run: every sample of trim and inj runs at tt. ``make review-trim``: all 20 samples run at
        cold_high and hot_low.
+
+Review of the first cut
+-----------------------
+
+The first cut met every locked row on the schematic. Its review read the netlists and ran the chain at tt,
+hot_low and cold_high with per-device noise, operating points, a supply-ripple run, a power-up run and an
+impulse run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run, and result
+   * - R1
+     - 10 mV on vcc moved the differential output by 3.5 mV at tt (349 mV/V), because the servo
+       transconductor's gates (vint and vref) carried different supply ripple. The same asymmetry charged the
+       integrator at power-up and wound it up in overload.
+     - serious
+     - The servo is fully differential: two OTA outputs, a floating cap_cmim integrator in two opposite halves,
+       the transconductor gates on the two integrator nodes, and common-mode feedback from the transconductor
+       tail (``doc/notes/servo_symmetric.md``). This changed the architecture, so the changed plan went to a
+       fresh review first (next table).
+     - Project row psrr_1k (at most 10 mV/V at 1 kHz, nominal, every corner), psrr bench: 0.006 to 0.013 mV/V
+       (signoff sim at tt, hot_low and cold_high). Under mismatch the spread is wide, from a new cause (row
+       R8). Power-up and the impulse now settle as the next rows show.
+   * - R2
+     - 33 mV of differential output offset at fast_hot, from gate-induced drain leakage in the OTA's wide
+       copy device XMcopy (100u/60u, about 3 V gate to drain). The servo note had blamed the output devices.
+     - serious
+     - The symmetric servo has no such device; its one copy feeds the common-mode loop, which absorbs any
+       leakage, and is 10u/6u. ``doc/notes/servo.md`` now names the right device.
+     - thd bench at fast_hot (stretch row, the miss was put down to this offset): -50.4 dBc against -48.2
+       before (signoff sim, sandbox of the servo). The sign-off's own figure is in the README.
+   * - R3
+     - The control pins and the isolate net had no capacitance, so the 1 kohm pin drive had a 5 ps time
+       constant and the injector transient stopped on code edges away from tt.
+     - serious
+     - See the injector rows below this table.
+     - See below.
+   * - R4
+     - Injector bit 0 reached 10.4975 nA at slow_cold against 10.5 nA, with about 2% systematic excess.
+     - serious
+     - See the injector rows below this table.
+     - See below.
+   * - R5
+     - The 2 mA impulse alone stopped the simulation at hot_low and cold_high; the vce bench passed there only
+       because its sine ran first. Stages 2 and 3 saturate in overload.
+     - serious
+     - No node collapses: a DC sweep to 2 mA converges with vbase moving 33 mV, and an ideal vbase did not
+       help. The run stopped on ngspice's first step after the edge's corner, a tenth of the edge, whose Newton
+       iterate drove the 2 Mohm chain hundreds of volts past its rails and left a NaN in the HBT thermal state.
+       Each impulse edge now opens with a 10 ns segment to 1% of its step, and the impulse runs alone for
+       100 ms after the sine (``doc/notes/impulse_first_step.md``). The bench prints the lowest VCB of each
+       stage and the recovery time.
+     - vce bench, signoff sim at all five corners: the impulse runs alone everywhere; lowest VCB -0.64 V
+       (stage 1, slow_cold), -0.91 V (stage 2), -0.87 V (stage 3), -0.92 V (followers, cold_high); recovery
+       to within 10 mV of the operating point 46 to 61 ms after the impulse (worst hot_low). The recovery is
+       set by the servo unwinding what it integrated while the loop's stored current held the output clipped
+       for a few milliseconds, not by saturation, so the collectors were not clamped further.
+   * - R6
+     - Anti-parallel emitter-base clamps reverse-biased their partner's emitter-base junction to -0.93 V
+       against a BVEBO of 1.0 V minimum.
+     - serious
+     - Every clamp is an npn13G2 base-collector diode with its emitter on its base, decided before the first
+       stage was drawn (``doc/notes/clamp_reverse_bias.md``).
+     - vce bench, signoff sim at all five corners: most negative VBE of any npn13G2 -0.22 V (hot_low).
+   * - R7
+     - Noise at hot_low is 12.76 pA/rtHz, and stage 1's own terms put the floor near 10.2.
+     - minor
+     - No change asked. The contributions table is kept current.
+     - ``make review-noise`` (``doc/review/noise.txt``) after the changes of this round.
+   * - R8
+     - Found while closing R1. With mismatch the chain's supply rejection at 1 kHz spreads from about 1 to
+       154 mV/V over 20 samples at tt. Stage 2's resistive tail follows c1 and so vcc, about 133 uA/V of
+       common-mode current, which pair and load mismatch turn into a differential signal that stage 3 gains
+       up. With the servo holding 40 uA the first stage adds about 15 mV/V of its own.
+     - serious
+     - Not mended in this round. The resistive tail is what makes c2 follow half of vcc, which the headroom
+       plan of stages 2 and 3 rests on, so a current-source tail is a redesign of both stages. Listed in
+       ``signoff/pending`` with its figures.
+     - ``make review-psrr`` (``doc/review/psrr.txt``): per-sample psrr with the stage-2 output ripple beside
+       it.
+
+Review of the symmetric servo
+-----------------------------
+
+Before the servo of R1 was built, a reviewer who had seen only the specification and the changed servo plan
+worked cases through it with small decks of its own (servo alone, collectors held by sources). It found no
+fault in the noise arithmetic (12.96 pA/rtHz at hot_low and 200 Hz expected), the common-mode loop's margin,
+the headroom near vcc, leakage at 85 C, overload wind-up or start-up latch states.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run, and result
+   * - S1
+     - Symmetric gates stop supply ripple only while the transconductor is balanced. Holding a 41 uA offset,
+       the two devices run at unequal currents, and with their wells on vcc 1 V on vcc gave 254 nA/V of
+       differential current at 1 kHz (about 0.45 V/V at the output); 240 nA/V at slow_cold.
+     - serious
+     - Both transconductor wells on the tail node, the 110 uA tail cascoded, and the bias sink that feeds the
+       tail's diode cascoded too (it copied vcc ripple into the tail eleven times over).
+     - psrr with the servo holding about 40 uA (offset in the p-side bases of a test copy of lm_stage1):
+       15.6 mV/V at tt and 15.3 at cold_high, of which about 12.6 comes from the first stage with the servo
+       replaced by fixed currents. Block bench at 41 uA: 0.8 to 4.4 mV/V, but 35 mV/V at fast_hot, where the
+       tail source runs close to vdsat. Both remain open under R8 in ``signoff/pending``.
+   * - S2
+     - The cascode of S1 eats headroom: at 2.97 V with the collectors at 1.81 V and 41 uA held, a 0.65 V head
+       put the strong device in triode.
+     - serious
+     - Rs 4.3 kohm instead of 5.4 kohm and a 0.46 V head. The review's 41 uA case was read as a 75/35 uA
+       split, but the loop offset is half the difference of the two currents, so 41 uA needs 96/14 uA and the
+       strong side's resistor drop is about 0.1 V larger than the review took.
+     - Block bench (collectors at 1.81 V, 41 uA): strong-side margin over vdsat 0.47, 0.083, 0.85, 0.018 and
+       0.91 V at tt, slow_cold, fast_hot, hot_low and cold_high. hot_low is under the 50 mV the review asked,
+       with the collectors 40 mV higher than their real level there (``doc/notes/servo_symmetric.md``).
+   * - S3
+     - The common-mode loop is faster than planned (the tail bootstraps the gate capacitance), 7 to 94 Hz, and
+       at 100 Hz it drove 0.7 V/V of vcc ripple onto the gates.
+     - minor
+     - 2 x 25 pF from each gate node to ground.
+     - Common-mode loop broken at the sense gate (test copy, block bench): crossover 2.1 to 3.8 Hz, 90 degrees.
+   * - S4
+     - Start-up is slew limited: the gates charge at 57 pA, so the common mode needs about 0.6 s and a
+       whole-chain power-up run becomes long, and a short run would pass without testing anything.
+     - minor
+     - A matched start-up aid charges both gates at about 8 nA while the tail is more than about 0.1 V below
+       rhead, and is off (under 0.1 pA at 85 C) in operation. The startup bench's flag needs the outputs to
+       stay within 10 mV of the operating point to the end of a 1.5 s run.
+     - Project row startup (signoff sim, all five corners, nominal): reached, within 0.02 ms because nominal
+       devices hold no offset. ``make review-startup`` (20 mismatch samples, ``doc/review/startup.txt``):
+       every sample reached, in 47 to 748 ms at tt.

@@ -74,7 +74,7 @@ XCpl    pls vcc cap_cmim w=40u l=40u
 
 * injector dump node, one VBE below vbase at 2 uA
 XQd     dd vbase dump gnd npn13G2 Nx=1
-XMdd    vcc vcc dd gnd sg13_hv_nmos w=1u l=1u               ; one VGS off the collector, VCE below 1.5 V at 3.63 V
+XMdd    vcc vcc dd gnd sg13_hv_nmos w=10u l=1u              ; one VGS off the collector (VCE below 1.5 V at 3.63 V), wide enough to feed XQd when it catches dump at power-up
 XMnd    dump nve gnd gnd sg13_hv_nmos w=0.7u l=5u           ; about 2 uA
 
 * wire estimates

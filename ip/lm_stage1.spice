@@ -91,22 +91,17 @@ XMpm    vcg pve vcc vcc sg13_hv_pmos w=40u l=4u ng=4           ; 10 uA from pve
 XCcg    vcg gnd cap_cmim w=40u l=40u
 
 * clamps, at zero or low bias in normal operation
-XDi1    inp inp inn gnd npn13G2 Nx=1          ; input, anti-parallel
-XDi2    inn inn inp gnd npn13G2 Nx=1
-XDc1    c1p c1p c1n gnd npn13G2 Nx=1          ; loads, anti-parallel
-XDc2    c1n c1n c1p gnd npn13G2 Nx=1
-XDqp    q1cp q1cp inp gnd npn13G2 Nx=1        ; collector to emitter, takes the servo current when a side is cut off
-XDqn    q1cn q1cn inn gnd npn13G2 Nx=1
+* Each is an npn13G2 base-collector diode with its emitter on its base (anode B and E, cathode C), so the
+* reverse voltage of an anti-parallel partner falls on the base-collector junction and never on a BVEBO of 1 V.
+XDi1    inn inp inp gnd npn13G2 Nx=1          ; input, anti-parallel
+XDi2    inp inn inn gnd npn13G2 Nx=1
+XDc1    c1n c1p c1p gnd npn13G2 Nx=1          ; loads, anti-parallel
+XDc2    c1p c1n c1n gnd npn13G2 Nx=1
+XDqp    inp q1cp q1cp gnd npn13G2 Nx=1        ; collector to emitter, takes the servo current when a side is cut off
+XDqn    inn q1cn q1cn gnd npn13G2 Nx=1
 
 * injector isolation switches, off when isolate is high
 XMip    inp isolate injp vcc sg13_hv_pmos w=2u l=1u
 XMin    inn isolate injn vcc sg13_hv_pmos w=2u l=1u
 
-* wire estimates
-Cw_inp  inp gnd 2p                            ; wide stacked input wiring
-Cw_inn  inn gnd 2p
-Cw_c1p  c1p gnd 300f
-Cw_c1n  c1n gnd 300f
-Cw_q1cp q1cp gnd 1.3p                         ; collector bus over 32 devices, 0.3 pF of cascode box junction
-Cw_q1cn q1cn gnd 1.3p
 .ends lm_stage1

@@ -29,9 +29,9 @@ XMpn    c2n pptat vcc vcc sg13_hv_pmos w=360u l=10u ng=36
 XCmp    c1n c2p cap_cmim w=100u l=100u        ; about 15 pF, upper corner near 400 kHz
 XCmn    c1p c2n cap_cmim w=100u l=100u
 
-* overload clamp across the loads
-XDc1    c2p c2p c2n gnd npn13G2 Nx=1
-XDc2    c2n c2n c2p gnd npn13G2 Nx=1
+* overload clamp across the loads, base-collector diodes as in lm_stage1
+XDc1    c2n c2p c2p gnd npn13G2 Nx=1
+XDc2    c2p c2n c2n gnd npn13G2 Nx=1
 
 * trim sources, binary weighted from pve, switched to the load or to ground
 XMt0p   t0p pve vcc vcc sg13_hv_pmos w=5.75u l=4u ng=1     ; 1.44 uA, 10.8 mV at the output
@@ -79,6 +79,20 @@ XMj3n   ta3 tb3 gnd gnd sg13_hv_nmos w=1u l=0.5u
 XMj3p   ta3 tb3 vcc vcc sg13_hv_pmos w=2u l=0.5u
 
 * wire estimates
+* Each trim pin carries 100 fF for its pin and the route from the IP's edge, so the 1 kohm drive of a
+* bench or tester sees a 100 ps time constant and not a few picoseconds.
+Cw_trim0 trim0 gnd 100f
+Cw_trim1 trim1 gnd 100f
+Cw_trim2 trim2 gnd 100f
+Cw_trim3 trim3 gnd 100f
+Cw_tb0  tb0 gnd 10f
+Cw_tb1  tb1 gnd 10f
+Cw_tb2  tb2 gnd 10f
+Cw_tb3  tb3 gnd 10f
+Cw_ta0  ta0 gnd 20f
+Cw_ta1  ta1 gnd 20f
+Cw_ta2  ta2 gnd 20f
+Cw_ta3  ta3 gnd 20f
 Cw_c2p  c2p gnd 200f
 Cw_c2n  c2n gnd 200f
 Cw_e2   e2 gnd 100f

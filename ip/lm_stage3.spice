@@ -41,9 +41,9 @@ XRLn    vcc c3n gnd rppd w=2u l=76.4u
 XMpp    c3p pve vcc vcc sg13_hv_pmos w=266u l=4u ng=19   ; 66.5 uA, puts back the 0.125 V the shorter shift lifts off the output
 XMpn    c3n pve vcc vcc sg13_hv_pmos w=266u l=4u ng=19
 
-* overload clamp across the loads
-XDc1    c3p c3p c3n gnd npn13G2 Nx=1
-XDc2    c3n c3n c3p gnd npn13G2 Nx=1
+* overload clamp across the loads, base-collector diodes as in lm_stage1
+XDc1    c3n c3p c3p gnd npn13G2 Nx=1
+XDc2    c3p c3n c3n gnd npn13G2 Nx=1
 
 * emitter followers at the pair's density
 XQep1   kp   c3p outp gnd npn13G2 Nx=10

@@ -1,4 +1,4 @@
-"""Figures from simulated curves: band maxima, -3 dB corners, phasors, THD."""
+"""Figures from simulated curves: band maxima, -3 dB corners, phasors, THD, settling."""
 
 import math
 
@@ -265,3 +265,36 @@ def worst(values, sense):
     if not figures:
         raise MeasureError("no figures to choose from")
     return float(max(figures) if sense == "max" else min(figures))
+
+
+def settle_time(time, signal, reference, tolerance, start):
+    """Time from start until the signal stays within tolerance of reference to the end.
+
+    The last excursion is interpolated linearly to the tolerance band. A signal
+    still outside the band at its last sample has not settled, which is an error.
+    """
+    time = _array(time, "time")
+    signal = _array(signal, "signal")
+    if time.size != signal.size:
+        raise MeasureError(f"time has {time.size} points but signal has {signal.size}")
+    if np.any(np.diff(time) <= 0.0):
+        raise MeasureError("time axis is not increasing")
+    reference = _number(reference, "reference")
+    tolerance = _number(tolerance, "tolerance")
+    start = _number(start, "start")
+    if tolerance <= 0.0:
+        raise MeasureError(f"tolerance must be positive, not {tolerance}")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"start {start} s is outside the run ({time[0]} to {time[-1]} s)")
+
+    error = np.abs(signal - reference)
+    if error[-1] > tolerance:
+        raise MeasureError(f"still {error[-1]:.4g} from the reference at {time[-1]:.4g} s, "
+                           f"outside the {tolerance:.4g} band")
+    outside = np.flatnonzero((error > tolerance) & (time >= start))
+    if outside.size == 0:
+        return 0.0
+    last = int(outside[-1])
+    fraction = (error[last] - tolerance) / (error[last] - error[last + 1])
+    crossing = time[last] + fraction * (time[last + 1] - time[last])
+    return float(crossing - start)

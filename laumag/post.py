@@ -29,24 +29,24 @@ HBTS = [
     ("bias q3", BIAS + "q3", BIAS + "q3", "0"),
     ("bias qv", BIAS + "cv", "xdut.vbase", BIAS + "ev"),
     ("bias qd", BIAS + "dd", "xdut.vbase", "xdut.dump"),
-    ("stage1 pair p", "xdut.q1cp", "xdut.vbase", "inp"),
-    ("stage1 pair n", "xdut.q1cn", "xdut.vbase", "inn"),
+    ("stage1 pair p", "xdut.q1cp", "xdut.vbase", "xdut.inp_cell"),
+    ("stage1 pair n", "xdut.q1cn", "xdut.vbase", "xdut.inn_cell"),
     ("stage1 replica", "xdut.vbase", "xdut.vbase", "xdut.ve"),
     ("stage1 qy", STAGE1 + "yd", "xdut.vbase", STAGE1 + "ey"),
-    ("stage1 input clamp 1", "inp", "inp", "inn"),
-    ("stage1 input clamp 2", "inn", "inn", "inp"),
-    ("stage1 load clamp 1", "xdut.c1p", "xdut.c1p", "xdut.c1n"),
-    ("stage1 load clamp 2", "xdut.c1n", "xdut.c1n", "xdut.c1p"),
-    ("stage1 collector clamp p", "xdut.q1cp", "xdut.q1cp", "inp"),
-    ("stage1 collector clamp n", "xdut.q1cn", "xdut.q1cn", "inn"),
+    ("stage1 input clamp 1", "xdut.inn_cell", "xdut.inp_cell", "xdut.inp_cell"),
+    ("stage1 input clamp 2", "xdut.inp_cell", "xdut.inn_cell", "xdut.inn_cell"),
+    ("stage1 load clamp 1", "xdut.c1n", "xdut.c1p", "xdut.c1p"),
+    ("stage1 load clamp 2", "xdut.c1p", "xdut.c1n", "xdut.c1n"),
+    ("stage1 collector clamp p", "xdut.inp_cell", "xdut.q1cp", "xdut.q1cp"),
+    ("stage1 collector clamp n", "xdut.inn_cell", "xdut.q1cn", "xdut.q1cn"),
     ("stage2 pair a", "xdut.c2n", "xdut.c1p", STAGE2 + "e2"),
     ("stage2 pair b", "xdut.c2p", "xdut.c1n", STAGE2 + "e2"),
-    ("stage2 clamp 1", "xdut.c2p", "xdut.c2p", "xdut.c2n"),
-    ("stage2 clamp 2", "xdut.c2n", "xdut.c2n", "xdut.c2p"),
+    ("stage2 clamp 1", "xdut.c2n", "xdut.c2p", "xdut.c2p"),
+    ("stage2 clamp 2", "xdut.c2p", "xdut.c2n", "xdut.c2n"),
     ("stage3 pair a", STAGE3 + "c3n", STAGE3 + "b3p", STAGE3 + "e3p"),
     ("stage3 pair b", STAGE3 + "c3p", STAGE3 + "b3n", STAGE3 + "e3n"),
-    ("stage3 clamp 1", STAGE3 + "c3p", STAGE3 + "c3p", STAGE3 + "c3n"),
-    ("stage3 clamp 2", STAGE3 + "c3n", STAGE3 + "c3n", STAGE3 + "c3p"),
+    ("stage3 clamp 1", STAGE3 + "c3n", STAGE3 + "c3p", STAGE3 + "c3p"),
+    ("stage3 clamp 2", STAGE3 + "c3p", STAGE3 + "c3n", STAGE3 + "c3n"),
     ("stage3 follower p", STAGE3 + "kp", STAGE3 + "c3p", "outp"),
     ("stage3 follower n", STAGE3 + "kn", STAGE3 + "c3n", "outn"),
 ]
@@ -118,25 +118,53 @@ def tran():
 
 
 def hbt_extremes(plot):
-    """Largest VCE and most negative VBE of every npn13G2, with the device."""
-    largest, smallest_vbe = [], []
+    """Largest VCE, most negative VBE and lowest VCB of every npn13G2, with the device."""
+    largest, smallest_vbe, smallest_vcb = [], [], []
     for name, collector, base, emitter in HBTS:
-        vce_trace = node(plot, collector) - node(plot, emitter)
-        vbe_trace = node(plot, base) - node(plot, emitter)
-        largest.append((float(np.max(vce_trace)), name))
-        smallest_vbe.append((float(np.min(vbe_trace)), name))
-    return largest, smallest_vbe
+        vc, vb, ve = (node(plot, net) for net in (collector, base, emitter))
+        largest.append((float(np.max(vc - ve)), name))
+        smallest_vbe.append((float(np.min(vb - ve)), name))
+        smallest_vcb.append((float(np.min(vc - vb)), name))
+    return largest, smallest_vbe, smallest_vcb
+
+
+# the groups whose lowest VCB the vce bench prints; a clamp's VCB is its own diode voltage
+VCB_GROUPS = {"vcb_stage1": "stage1 pair", "vcb_stage2": "stage2 pair",
+              "vcb_stage3": "stage3 pair", "vcb_follower": "stage3 follower"}
+IMPULSE_END = 0.6e-3
+RECOVERY_BAND = 10e-3
 
 
 def vce():
-    plot = rawfile.read_plot(run_folder() / "vce.raw", "tran")
-    largest, smallest_vbe = hbt_extremes(plot)
+    """VCE, VBE and VCB extremes over the clipped sine and the impulse, and the recovery time."""
+    sine = rawfile.read_plot(run_folder() / "vce_sine.raw", "tran")
+    impulse = rawfile.read_plot(run_folder() / "vce_impulse.raw", "tran")
+    largest, smallest_vbe, smallest_vcb = [], [], []
+    for plot in (sine, impulse):
+        vce_list, vbe_list, vcb_list = hbt_extremes(plot)
+        largest += vce_list
+        smallest_vbe += vbe_list
+        smallest_vcb += vcb_list
     vce_max, vce_name = max(largest)
     vbe_min, vbe_name = min(smallest_vbe)
     figure("vce_max", measure.worst([value for value, _ in largest], "max"))
-    figure("ve1_min", measure.worst([node(plot, "inp")[0], node(plot, "inn")[0]], "min"))
+    figure("ve1_min", measure.worst([node(sine, "xdut.inp_cell")[0], node(sine, "xdut.inn_cell")[0]], "min"))
     figure("vbe_min", vbe_min)
+    for key, group in VCB_GROUPS.items():
+        figure(key, measure.worst([value for value, name in smallest_vcb if name.startswith(group)], "min"))
+
     print(f"largest VCE {vce_max:.3f} V at {vce_name}; most negative VBE {vbe_min:.3f} V at {vbe_name}")
+
+    # recovery from the end of the impulse to within 10 mV of the operating point
+    output = node(impulse, "outp") - node(impulse, "outn")
+    try:
+        recovery = measure.settle_time(impulse.scale, output, output[0], RECOVERY_BAND, IMPULSE_END)
+    except measure.MeasureError as error:
+        print(f"no recovery within the run: {error}")
+        figure("recovered", 0)
+        return
+    figure("recovered", 1)
+    figure("t_recover_ms", recovery * 1e3)
 
 
 def vcetrim():
@@ -150,14 +178,19 @@ def vcetrim():
 
 
 def servo():
+    """Phase margin of the servo loop, broken in antiphase at the servo inputs."""
     plot = rawfile.read_plot(run_folder() / "servo.raw", "ac")
     freq = plot.scale
-    loop_gain = -plot["v(vint)"] / plot["v(vgm)"]
+    returned = plot["v(outp)"] - plot["v(outn)"]
+    injected = plot["v(servop)"] - plot["v(servon)"]
+    loop_gain = -returned / injected
     magnitude = np.abs(loop_gain)
     above = magnitude >= 1.0
     if not above[0] or above[-1]:
         raise PostError("loop gain does not cross unity inside the swept band")
     index = int(np.flatnonzero(~above)[0])
+    if np.any(above[index:]):
+        raise PostError("loop gain crosses unity more than once")
     # unity crossing, interpolated in log f and log |T|
     f0, f1 = np.log(freq[index - 1]), np.log(freq[index])
     m0, m1 = np.log(magnitude[index - 1]), np.log(magnitude[index])
@@ -231,8 +264,34 @@ def inj():
     figure("i_fs", level[63] - level[0])
 
 
+STARTUP_BAND = 10e-3
+
+
+def startup():
+    """Whether the outputs reach the operating point after power-up, and when.
+
+    Both the differential and the common mode must end within 10 mV of the
+    fresh operating point at full supply; the time is the later of the two.
+    """
+    reference = rawfile.read_plot(run_folder() / "startup_op.raw", "op")
+    plot = rawfile.read_plot(run_folder() / "startup.raw", "tran")
+    reference_p, reference_n = (float(np.real(reference[f"v({net})"][0])) for net in ("outp", "outn"))
+    outp, outn = node(plot, "outp"), node(plot, "outn")
+    times = []
+    try:
+        for trace, level in ((outp - outn, reference_p - reference_n),
+                             ((outp + outn) / 2, (reference_p + reference_n) / 2)):
+            times.append(measure.settle_time(plot.scale, trace, level, STARTUP_BAND, plot.scale[0]))
+    except measure.MeasureError as error:
+        print(f"operating point not reached: {error}")
+        figure("reached", 0)
+        return
+    figure("reached", 1)
+    figure("t_start_ms", max(times) * 1e3)
+
+
 BENCHES = {"noise": noise, "ac": ac, "tran": tran, "vce": vce, "servo": servo,
-           "thd": thd, "trim": trim, "vcetrim": vcetrim, "inj": inj}
+           "thd": thd, "trim": trim, "vcetrim": vcetrim, "inj": inj, "startup": startup}
 
 
 def main(argv):

@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
 """Design-review runs on the transistor chain, written to doc/review/.
 
-    python3 review/run_review.py noise|dcmap|iref|servo_range [--corner NAME ...]
+    python3 review/run_review.py noise|dcmap|iref|servo_range|crossings|opcount|psrr|startup [--corner NAME ...]
 
 Each run builds a plain ngspice deck from the bench fixtures, with the corner
 libraries that the sign-off uses, and runs it in build/review/RUN_CORNER.
 """
 
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -22,7 +23,9 @@ sys.path.insert(0, str(REPO))
 from laumag import noise_report, rawfile  # noqa: E402
 from laumag.post import HBTS  # noqa: E402
 
-KIT = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice"
+if not os.environ.get("PDK_ROOT"):
+    sys.exit("review: PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+KIT = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice"
 MODELS = f"{KIT}/models"
 OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 LIMITS = REPO / "signoff" / "laumag.limits.toml"
@@ -50,7 +53,7 @@ def header(corner):
         f".lib {MODELS}/cornerCAP.lib cap_{corner.get('cap', 'typ')}",
         f".lib {MODELS}/cornerHBT.lib hbt_{corner.get('hbt', 'typ')}",
         f".lib {MODELS}/cornerDIO.lib dio_{process}",
-        ".option seed=1 method=gear reltol=1e-4 rshunt=1e14",
+        ".option seed=1 method=gear reltol=1e-4 rshunt=1e14 pivtol=1e-15",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
     ])
@@ -77,7 +80,7 @@ def fixtures(stage1=None):
 
 
 CHAIN = ("Xdut vcc 0 inp inn outp outn iref test code0 code1 code2 code3 code4 code5\n"
-         "+ trim0 trim1 trim2 trim3 vint vint injp injn injp injn laumag_chain")
+         "+ trim0 trim1 trim2 trim3 injp injn injp injn laumag_chain")
 
 
 def run(name, deck, allow_failed_points=False):
@@ -247,10 +250,136 @@ def servo_range(selected):
     return lines
 
 
+# how ngspice reached each operating point, from the notes it prints, strongest last
+OP_STAGES = (("direct", None), ("dynamic gmin", "Starting dynamic gmin stepping"),
+             ("true gmin", "Starting true gmin stepping"), ("source stepping", "Starting source stepping"),
+             ("transient op", "Transient op started"))
+
+
+def op_stage(log):
+    """The last fallback an operating point needed; a transient op, or worse, is a failure."""
+    reached = "direct"
+    for stage, note in OP_STAGES[1:]:
+        if note in log:
+            reached = stage
+    if "operating point could not be simulated" in log:
+        reached = "no operating point"
+    return reached
+
+
+def opcount(selected, folder=REPO / "build" / "signoff" / "laumag" / "spec"):
+    """Operating points of the sign-off's sampled runs (trim and inj), read from their run logs."""
+    lines = [f"# read from {folder.relative_to(REPO)}/{{trim,inj}}/CORNER_sample_N/run.log",
+             "bench corner     samples  direct  dynamic gmin  true gmin  source stepping  transient op  none"]
+    totals = {}
+    for bench in ("trim", "inj"):
+        for name in selected:
+            runs = sorted((folder / bench).glob(f"{name}_sample_*/run.log"))
+            if not runs:
+                raise ReviewError(f"no sampled {bench} runs at {name} under {folder}")
+            counts = {}
+            for log in runs:
+                stage = op_stage(log.read_text(errors="replace"))
+                counts[stage] = counts.get(stage, 0) + 1
+                totals[stage] = totals.get(stage, 0) + 1
+            lines.append(f"{bench:6s}{name:11s}{len(runs):7d} {counts.get('direct', 0):7d} "
+                         f"{counts.get('dynamic gmin', 0):13d} {counts.get('true gmin', 0):10d} "
+                         f"{counts.get('source stepping', 0):16d} {counts.get('transient op', 0):13d} "
+                         f"{counts.get('no operating point', 0):5d}")
+    failed = totals.get("transient op", 0) + totals.get("no operating point", 0)
+    lines.append(f"failed operating points (transient op or none): {failed} of {sum(totals.values())}")
+    return lines
+
+
+PSRR_FIGURES = ("psrr_100", "psrr_1k", "psrr_10k", "loop_current_ua", "stage2_ripple_1k")
+
+
+def psrr(selected, samples=20):
+    """Supply rejection over fixed-seed mismatch samples, with the stage-2 output ripple of each."""
+    lines = []
+    for name in selected:
+        folder = BUILD / f"psrr_{name}"
+        command = ["signoff", "sim", "signoff/laumag.toml", "psrr", "--corner", name, "--samples", str(samples),
+                   "-j", os.environ.get("REVIEW_JOBS", "4"), "--out", str(folder.relative_to(REPO))]
+        result = subprocess.run(command, cwd=REPO, capture_output=True, text=True, timeout=NGSPICE_TIMEOUT * 4)
+        if result.returncode != 0:
+            raise ReviewError(f"signoff sim psrr failed at {name}:\n{result.stdout}{result.stderr}")
+        rows = []
+        for sample in range(1, samples + 1):
+            log = folder / "spec" / "psrr" / f"{name}_sample_{sample}" / "run.log"
+            values = {key.lower(): value for key, value in
+                      re.findall(r"^(\w+)\s+=\s+(\S+)", log.read_text(errors="replace"), re.M)}
+            missing = [figure for figure in PSRR_FIGURES if figure not in values]
+            if missing:
+                raise ReviewError(f"{log}: no {', '.join(missing)}")
+            rows.append((sample, *(float(values[figure]) for figure in PSRR_FIGURES)))
+        rows.sort(key=lambda row: -row[2])
+        lines.append(f"{name}, {samples} samples, largest first")
+        lines.append("sample  psrr_100  psrr_1k  psrr_10k (mV/V)  loop current uA  stage-2 ripple uV/V  out/stage 2")
+        for sample, at_100, at_1k, at_10k, current, stage2 in rows:
+            lines.append(f"{sample:6d} {at_100:9.3f} {at_1k:8.3f} {at_10k:9.3f} {current:22.2f} {stage2:20.1f}"
+                         f" {at_1k * 1e3 / stage2:12.1f}")
+        spread = [row[2] for row in rows]
+        lines.append(f"psrr_1k from {min(spread):.3f} to {max(spread):.3f} mV/V, median {np.median(spread):.3f}")
+    return lines
+
+
+def startup(selected, samples=20):
+    """Power-up over fixed-seed mismatch samples: reached flag and time, as signoff sim sums them up."""
+    lines = []
+    for name in selected:
+        folder = BUILD / f"startup_{name}"
+        command = ["signoff", "sim", "signoff/laumag.toml", "startup", "--corner", name, "--samples", str(samples),
+                   "-j", os.environ.get("REVIEW_JOBS", "4"), "--out", str(folder.relative_to(REPO))]
+        result = subprocess.run(command, cwd=REPO, capture_output=True, text=True, timeout=NGSPICE_TIMEOUT * 4)
+        lines += [line for line in (result.stdout + result.stderr).splitlines()
+                  if line.strip() and not line.startswith("Not a sign-off")]
+        for sample in range(1, samples + 1):
+            log = folder / "spec" / "startup" / f"{name}_sample_{sample}" / "post.log"
+            text = log.read_text(errors="replace") if log.exists() else "no post log (the run stopped)\n"
+            lines.append(f"  sample {sample:2d}: " + "; ".join(text.split("\n")[:3]).strip("; "))
+    return lines
+
+
+CROSSINGS = REPO / "review" / "blocks.toml"
+CROSSING_CORNERS = ("smos_cold_low", "smos_cold_high", "smos_hot_low", "smos_hot_high",
+                    "fmos_cold_low", "fmos_cold_high", "fmos_hot_low", "fmos_hot_high")
+# the shortest bench of each block: its own block bench where it has one, else the chain's
+CROSSING_BENCHES = ("stage1_rin", "inj_unit", "servo_unit", "ac", "noise", "power", "psrr", "servo", "trim",
+                    "inj", "vce", "startup")
+
+
+def crossings(selected):
+    """Each block's shortest bench at the crossings beyond the sign-off corners, nominal (no mismatch)."""
+    lines = []
+    for bench in CROSSING_BENCHES:
+        command = ["signoff", "sim", str(CROSSINGS.relative_to(REPO)), bench, "--corner", ",".join(selected),
+                   "--samples", "0", "-j", os.environ.get("REVIEW_JOBS", "4"),
+                   "--out", str((BUILD / f"crossings_{bench}").relative_to(REPO))]
+        result = subprocess.run(command, cwd=REPO, capture_output=True, text=True, timeout=NGSPICE_TIMEOUT * 4)
+        lines.append(f"## {bench}")
+        output = [line for line in (result.stdout + result.stderr).splitlines()
+                  if line.strip() and not line.startswith("Not a sign-off")]
+        lines += output
+        if result.returncode != 0 and not output:
+            lines.append(f"signoff sim exited {result.returncode} with no output")
+    return lines
+
+
 RUNS = {"noise": (noise, ["tt", "hot_low"]),
+        "crossings": (crossings, list(CROSSING_CORNERS)),
+        "psrr": (psrr, ["tt"]),
+        "startup": (startup, ["tt", "cold_high"]),
+        "opcount": (opcount, None),
         "servo_range": (servo_range, ["cold_high"]),
         "dcmap": (dcmap, None),
         "iref": (iref, None)}
+
+
+SOURCES = {"crossings": "first stage extracted, other blocks schematic",
+           "psrr": "signoff sim of the psrr bench, first stage extracted, other blocks schematic",
+           "startup": "signoff sim of the startup bench with mismatch, first stage extracted, other blocks schematic",
+           "opcount": "run logs of the last whole sign-off (first stage extracted)"}
 
 
 def main():
@@ -262,7 +391,8 @@ def main():
     selected = arguments.corner or default or list(corners())
     lines = function(selected)
     OUT.mkdir(parents=True, exist_ok=True)
-    text = "\n".join([f"# generated by review/run_review.py {arguments.run}; schematic, "
+    source = SOURCES.get(arguments.run, "schematic")
+    text = "\n".join([f"# generated by review/run_review.py {arguments.run}; {source}, "
                       f"corners {' '.join(selected)}", *lines, ""])
     (OUT / f"{arguments.run}.txt").write_text(text)
     print(text)

@@ -11,7 +11,9 @@ REPO = Path(__file__).resolve().parent.parent
 if str(REPO) not in sys.path:
     sys.path.insert(0, str(REPO))
 
-PDK_ROOT = Path("/opt/pdk")
+if not os.environ.get("PDK_ROOT"):
+    sys.exit("sizing: PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+PDK_ROOT = Path(os.environ["PDK_ROOT"])
 PDK = "ihp-sg13g2"
 MODELS = PDK_ROOT / PDK / "libs.tech" / "ngspice" / "models"
 SPICEINIT = PDK_ROOT / PDK / "libs.tech" / "ngspice" / ".spiceinit"

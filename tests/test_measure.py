@@ -198,3 +198,48 @@ def test_worst_rejects_bad_input():
         measure.worst([1.0, float("nan"), 2.0], "min")
     with pytest.raises(MeasureError, match="sense"):
         measure.worst([1.0], "largest")
+
+
+def test_settle_time_of_known_exponential():
+    # 1 V step decaying with tau = 1 ms: inside 10 mV after tau * ln(100)
+    time = np.linspace(0.0, 20e-3, 20001)
+    signal = np.exp(-time / 1e-3)
+    settled = measure.settle_time(time, signal, 0.0, 0.01, 0.0)
+    assert settled == pytest.approx(1e-3 * math.log(100.0), rel=1e-4)
+    # counted from start, not from zero
+    assert measure.settle_time(time, signal, 0.0, 0.01, 2e-3) == pytest.approx(
+        1e-3 * math.log(100.0) - 2e-3, rel=1e-3)
+
+
+def test_settle_time_takes_the_last_excursion():
+    # a ringing signal that re-enters and leaves the band: only the last exit counts
+    time = np.linspace(0.0, 10e-3, 10001)
+    signal = 0.05 * np.exp(-time / 2e-3) * np.cos(2 * math.pi * 1e3 * time) + 1.0
+    settled = measure.settle_time(time, signal, 1.0, 0.005, 0.0)
+    error = np.abs(signal - 1.0)
+    assert np.all(error[time > settled + 1e-6] <= 0.005)
+    assert error[time < settled].max() > 0.005
+    assert 3e-3 < settled < 5e-3
+
+
+def test_settle_time_already_settled_and_never_settled():
+    time = np.linspace(0.0, 1.0, 101)
+    assert measure.settle_time(time, np.full(101, 0.5), 0.5, 0.01, 0.0) == 0.0
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, np.linspace(0.0, 1.0, 101), 0.0, 0.01, 0.0)
+
+
+def test_settle_time_bad_input():
+    time = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, np.zeros(10), 0.0, 0.01, 0.0)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time[::-1], np.zeros(11), 0.0, 0.01, 0.0)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, np.zeros(11), 0.0, -0.01, 0.0)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, np.zeros(11), 0.0, 0.01, 2.0)
+    signal = np.zeros(11)
+    signal[4] = np.nan
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, signal, 0.0, 0.01, 0.0)

@@ -1,0 +1,42 @@
+Laumag power-up from zero supply, loop across the input, test low, trim at mid code
+.param pin_test=0 pin_code=0
+.include $ROOT/ip/laumag.spice
+.include $ROOT/benches/loop.spice
+
+* supply, reference and pins ramp together in 10 us
+* The dc values give the reference operating point; the transient starts from zero (uic).
+Vcc     vcc 0 dc {vdd} pwl(0 0 10u {vdd})
+Iref    0 iref dc 10u pwl(0 0 10u 10u)
+Vtest   test_drive 0 0
+Rtest   test_drive test 1k
+Vtr0    trim0_drive 0 0
+Vtr1    trim1_drive 0 0
+Vtr2    trim2_drive 0 0
+Vtr3    trim3_drive 0 dc {vdd} pwl(0 0 10u {vdd})
+Rtr0    trim0_drive trim0 1k
+Rtr1    trim1_drive trim1 1k
+Rtr2    trim2_drive trim2 1k
+Rtr3    trim3_drive trim3 1k
+Rc0     code0 0 1k
+Rc1     code1 0 1k
+Rc2     code2 0 1k
+Rc3     code3 0 1k
+Rc4     code4 0 1k
+Rc5     code5 0 1k
+
+* next stage's input
+Cloadp  outp 0 10p
+Cloadn  outn 0 10p
+Rload   outp outn 20k
+
+Xdut vcc 0 inp inn outp outn iref test code0 code1 code2 code3 code4 code5
++ trim0 trim1 trim2 trim3 laumag
+
+.control
+set num_threads=1
+op
+write startup_op.raw v(outp) v(outn)
+tran 10u 1.5 0 2m uic
+write startup.raw v(outp) v(outn) v(vcc)
+.endc
+.end

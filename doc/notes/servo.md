@@ -1,7 +1,9 @@
 # lm_servo first cut: failures met and their fixes
 
-The figures below come from `benches/blocks/lm_servo_unit.sp` and `lm_servo_settle.sp` run at tt and the four
-corners by `lm_servo_corners.py`, with the chain replaced by a noiseless model of Zt = 1.7 Mohm.
+The figures below come from the first cut's block testbenches (`benches/blocks/lm_servo_unit.sp` and
+`lm_servo_settle.sp`, then run at tt and the four corners by a Python driver), with the chain replaced by a
+noiseless model of Zt = 1.7 Mohm. They are schematic figures. The first cut has since been replaced by the
+symmetric servo described in `servo_symmetric.md`, and the block testbenches now run under `signoff sim`.
 
 ## Transconductor 1/f with 400 um2 devices
 
@@ -52,5 +54,11 @@ in 0.7 to 1.5 s.
 The OTA's series stacks were replaced by single devices so that the chain's operating point converges (see
 the note on operating points). With 1u/20u units the integrator's DC gain fell, the servo left 38 mV of
 differential offset at fast_hot, and the THD there fell to -46.6 dBc (signoff run, schematic). Units of 1u/60u
-(100 in each diode) bring it to about 31 mV and -48.2 dBc. The rest of the offset comes from the drain-voltage
-difference between the 1:100 mirror diodes and their output devices; a cascoded output is the next step.
+(100 in each diode) bring it to about 31 mV and -48.2 dBc.
+
+The remaining offset at fast_hot was first put down to the drain-voltage difference between the mirror diodes
+and their output devices. That was wrong. The output devices leak only about 0.13 pA. The offset comes from
+gate-induced drain leakage in the wide PMOS copy device XMcopy (100u/60u) that fed the NMOS mirror, with about 3 V from gate
+to drain. It leaks 0.44 nA against its 5.6 nA branch at fast_hot, which gives 33 mV at the output (9.7 mV at
+hot_low, 1.7 mV at tt). A copy of the same W/L at 10u/6u gave -1.4 mV at fast_hot. The symmetric servo has no
+such device.
