@@ -215,6 +215,10 @@ Xconnectp injp testn busp vcc sg13_hv_pmos w=1u l=0.5u as=1u*0.29u ad=1u*0.29u p
 Xconnectn injn testn busn vcc sg13_hv_pmos w=1u l=0.5u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
 Xdumpp dump testp busp vcc sg13_hv_pmos w=1u l=0.5u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
 Xdumpn dump testp busn vcc sg13_hv_pmos w=1u l=0.5u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
+* With test low the node between the two isolating switches would otherwise float on their leakage,
+* femtoamps at -40 C, and fresh operating points failed on it at slow_cold. These hold it at dump.
+Xholdp dump testp injp vcc sg13_hv_pmos w=1u l=0.5u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u) ; T-switch centre to dump with test low
+Xholdn dump testp injn vcc sg13_hv_pmos w=1u l=0.5u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
 
 * wire load estimates
 * A pin carries 100 fF for about 500 um of route from the IP's edge at 0.2 fF/um, so a 1 kohm

@@ -23,8 +23,9 @@ and has no clocked logic.
           +------------^-------------+   +------------------+   +--------+---------+
                        | i_servo                                         |
                   +----+-------------------------------------------------v--+
-                  | lm_servo: 1/10 attenuator, weak-inversion OTA on 203 pF, |
-                  | degenerated PMOS transconductor into the HBT collectors  |
+                  | lm_servo: 1/10 attenuator, differential OTA-C on a       |
+                  | floating cap_cmim, degenerated PMOS pair into the HBT    |
+                  | collectors, common-mode feedback from the pair's tail    |
                   +----------------------------------------------------------+
 ```
 
@@ -61,7 +62,7 @@ Open items are listed in `signoff/pending`, which CI prints. The design review r
 
 ```
 make run     # whole-chain test-mode transient at typical, prints its figures
-make test    # what CI runs: pytest, the cascode test cell, the whole sign-off, then the pending list
+make test    # what CI runs: pytest, the drawn first stage and both sign-offs, then the pending list
 ```
 
 `make run` prints `zt_tran` (mV/nA) and `i_tone` (the injected fundamental, nA) from the transient in which the
@@ -71,9 +72,14 @@ signed off; while rows or parts stand in `signoff/pending` it ends in SIGNOFF OP
 Python packages, checks that ngspice and signoff exist and runs `make test`; the last CI run took 199 s on 8
 cores.
 
-Other targets: `make tables` regenerates the sizing tables in `sizing/tables/`, `make review` writes the
-design-review runs to `doc/review/` (noise contributions, DC map of every HBT, iref at +-3%, servo range), and
-`make casc-test` builds and checks the isolated-cascode test cell.
+`make layout` draws the first stage into `build/gds/lm_stage1.gds`. It takes the kit from `$PDK_ROOT` and
+KLayout's Python from `$PYTHON_EXE`, and stops with a message when either is unset. Other targets: `make tables`
+regenerates the sizing tables in `sizing/tables/`, `make review` writes the design-review runs to `doc/review/`
+(noise contributions, DC map of every HBT, iref at +-3%, servo range), and `make crossings`, `make review-psrr`,
+`make review-startup` and `make review-opcount` write the crossings beyond the sign-off corners, the supply
+rejection and the power-up time under mismatch, and how the last whole sign-off reached its operating points.
+The block benches (`benches/blocks/`, `benches/stage1_rin.sp`) run through `signoff sim review/blocks.toml
+BENCH --corner NAME` at any corner of the sign-off or of the crossings.
 
 ## Pins
 
@@ -96,6 +102,6 @@ design-review runs to `doc/review/` (noise contributions, DC map of every HBT, i
 | `laumag/` | measurement code that the benches' post scripts import |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `sizing/` | gm/ID, HBT density and resistor noise sweeps, and their tables |
-| `review/` | design-review runs |
-| `layout/casc_test/` | the isolated-cascode test cell |
+| `review/` | design-review runs and `blocks.toml`, the block benches with the crossing corners |
+| `layout/lm_stage1/` | the first stage's gdstk script, its KLayout step and a picture of the layout |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |

@@ -61,3 +61,18 @@ node. With the termination to dump alone (not split between the buses), sample 1
 also converge with the first-cut injector), but the nominal cold_high transient stops again at 21.6 us. Both
 follow from the bus being defined only through the isolation switch, which is nearly off at the cold corners,
 and both stay open.
+
+## After the chain-level fixes
+
+Three changes outside lm_inj closed the remaining stops. The sign-off options now carry pivtol=1e-15, which made
+the cold corners' factorisation fast and their operating points converge (`cold_factor_time.md`). The dump
+follower's collector diode in lm_bias is wide enough to feed its catch current (`startup_dump.md`). Last, the
+bench's code edges stop on ngspice's first step after a corner in the same way as the vce bench's impulse did
+(`impulse_first_step.md`): each edge now opens with a 0.1 ns segment to 1% of its swing and still takes 10 ns
+through 1 kohm, and the bench runs on the sign-off's gear method like every other bench. With that, all 100
+samples ran at the five corners (signoff sim, first stage extracted): full scale 622.6 to 637.4 nA, bit 0 9.80
+to 10.25 nA.
+
+The isolation switches in lm_stage1 are still nearly off at the cold corners (0.44 V across them at 630 nA at
+cold_high). The injected current does not depend on it, because the ladder is a current source, but a bus with
+no current would float without the split termination.

@@ -31,8 +31,6 @@ the same 20 samples). The injector transient uses the trapezoidal rule, because 
 where five code pins switch together.
 
 The trim transient also uses the trapezoidal rule: with gear, 7 of 20 samples stopped on a time step at
-hot_low; with trap all 20 ran at tt, cold_high and hot_low (make review-trim). The injector transient is not
-yet robust away from tt. At hot_low every sample stopped on a code edge with trap and passed with gear, while
-at tt gear stopped where five pins switch together. A sequence with one pin change a step and gear failed in
-7 of 20 samples at tt, and a stiffer dump node (10 uA and 5 pF) did not help at cold_high. ngspice blames a
-bias HBT each time. This stays open in the pending list.
+hot_low; with trap all 20 ran at tt, cold_high and hot_low (make review-trim). The injector transient then
+stopped on code edges away from tt. That is closed now, with gear, by soft-start code edges and the chain-level
+fixes described in `inj_corners.md`.
