@@ -1,5 +1,5 @@
 * nodes of every npn13G2 that the vce benches map, and the outputs
-.save v(inp) v(inn) v(outp) v(outn)
+.save v(vcc) v(inp) v(inn) v(outp) v(outn)
 .save v(xdut.xbias.qa) v(xdut.xbias.qb) v(xdut.xbias.eb) v(xdut.xbias.q3) v(xdut.xbias.cv) v(xdut.vbase)
 .save v(xdut.xbias.ev) v(xdut.xbias.dd) v(xdut.dump)
 .save v(xdut.q1cp) v(xdut.inp_cell) v(xdut.q1cn) v(xdut.inn_cell) v(xdut.ve) v(xdut.xstage1.yd)

@@ -14,7 +14,13 @@ Vc1     code1_drive 0 0
 Vc2     code2_drive 0 0
 Vc3     code3_drive 0 0
 Vc4     code4_drive 0 {vdd}
-Vc5     code5_drive 0 pulse(0 {vdd} 0.5m 10n 10n 0.49999m 1m)
+* bit 5 toggles at 1 kHz with 10 ns edges, each opening with a 0.1 ns segment to 1% of its swing
+* (doc/notes/impulse_first_step.md)
+Vc5     code5_drive 0 pwl(0 0 500u 0 500000.1n {0.01 * vdd} 500.01u {vdd} 1000u {vdd} 1000000.1n {0.99 * vdd}
++ 1000.01u 0 1500u 0 1500000.1n {0.01 * vdd} 1500.01u {vdd} 2000u {vdd} 2000000.1n {0.99 * vdd} 2000.01u 0
++ 2500u 0 2500000.1n {0.01 * vdd} 2500.01u {vdd} 3000u {vdd} 3000000.1n {0.99 * vdd} 3000.01u 0 3500u 0
++ 3500000.1n {0.01 * vdd} 3500.01u {vdd} 4000u {vdd} 4000000.1n {0.99 * vdd} 4000.01u 0 4500u 0
++ 4500000.1n {0.01 * vdd} 4500.01u {vdd})
 Rc0     code0_drive code0 1k
 Rc1     code1_drive code1 1k
 Rc2     code2_drive code2 1k

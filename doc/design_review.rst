@@ -132,10 +132,10 @@ Review of the plan
      - One fresh operating point in about twenty failed with the servo closed.
      - serious
      - Single devices in the servo OTA, rshunt = 1e14, and trim and injector benches that step their pins in
-       one transient (``doc/notes/op_convergence.md``). Still open: the injector transient stops on code
-       edges at hot_low and cold_high (pending ``inj_corners``).
-     - signoff run: every sample of trim and inj runs at tt. ``make review-trim``: all 20 samples run at
-       cold_high and hot_low.
+       one transient (``doc/notes/op_convergence.md``). This round: pivtol = 1e-15 for the cold corners
+       (``doc/notes/cold_factor_time.md``) and a hold switch on the injector's T-switch centre.
+     - ``make review-opcount`` over the whole sign-off's sampled runs (``doc/review/opcount.txt``). Still open:
+       4 of 20 trim samples at slow_cold find no operating point (pending ``out_cm``).
 
 Review of the first cut
 -----------------------
@@ -177,13 +177,22 @@ impulse run.
      - The control pins and the isolate net had no capacitance, so the 1 kohm pin drive had a 5 ps time
        constant and the injector transient stopped on code edges away from tt.
      - serious
-     - See the injector rows below this table.
-     - See below.
+     - Wire and pin loads on every control net (100 fF on each code, test and trim pin, 60 fF on isolate,
+       10 to 20 fF on buffer nets). Make-before-break steering from cross-coupled NOR gates. The termination
+       split between the two buses, so neither bus floats behind the weak isolation switch at the cold
+       corners. Soft-start code edges (0.1 ns to 1%, still 10 ns through 1 kohm) and the chain-level fixes of
+       ``doc/notes/inj_corners.md``.
+     - inj bench, signoff sim, 20 samples at each of the five corners: all 100 ran (full scale 622.6 to
+       637.4 nA). The sign-off runs the same and lists every failed run.
    * - R4
      - Injector bit 0 reached 10.4975 nA at slow_cold against 10.5 nA, with about 2% systematic excess.
      - serious
-     - See the injector rows below this table.
-     - See below.
+     - Two causes (``doc/notes/inj_bit0.md``): the feed mirror was 0.4% high from unequal finger widths, now
+       equal 1 um fingers; and in the PSP model the saturated last unit of a leg passes about 1.6% less than its
+       share, so the excess piled up at bit 0. Legs are now eight units and rungs four, which cuts bit 0's
+       excess to about 0.2% at the same gate area.
+     - inj bench, signoff sim, 100 samples over the five corners: bit 0 from 9.80 to 10.25 nA, nominal 10.02
+       to 10.05 nA.
    * - R5
      - The 2 mA impulse alone stopped the simulation at hot_low and cold_high; the vce bench passed there only
        because its sine ran first. Stages 2 and 3 saturate in overload.
@@ -210,7 +219,9 @@ impulse run.
      - Noise at hot_low is 12.76 pA/rtHz, and stage 1's own terms put the floor near 10.2.
      - minor
      - No change asked. The contributions table is kept current.
-     - ``make review-noise`` (``doc/review/noise.txt``) after the changes of this round.
+     - ``make review-noise`` after the changes of this round (schematic, ``doc/review/noise.txt``): 10.15
+       pA/rtHz at tt and 12.90 at hot_low, both at 200 Hz. The input pair still leads (6.7 a side at
+       hot_low), and each of the symmetric servo's four integrator devices gives about 1.5 at tt.
    * - R8
      - Found while closing R1. With mismatch the chain's supply rejection at 1 kHz spreads from about 1 to
        154 mV/V over 20 samples at tt. Stage 2's resistive tail follows c1 and so vcc, about 133 uA/V of

@@ -76,3 +76,6 @@ to 10.25 nA.
 The isolation switches in lm_stage1 are still nearly off at the cold corners (0.44 V across them at 630 nA at
 cold_high). The injected current does not depend on it, because the ladder is a current source, but a bus with
 no current would float without the split termination.
+
+With test low, the node between each bus switch and its isolation switch now has a third switch to dump, so
+it no longer floats on leakage (`op_convergence.md`).

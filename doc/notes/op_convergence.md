@@ -34,3 +34,20 @@ The trim transient also uses the trapezoidal rule: with gear, 7 of 20 samples st
 hot_low; with trap all 20 ran at tt, cold_high and hot_low (make review-trim). The injector transient then
 stopped on code edges away from tt. That is closed now, with gear, by soft-start code edges and the chain-level
 fixes described in `inj_corners.md`.
+
+## Fresh operating points at slow_cold, this round
+
+With the symmetric servo and the reworked injector, the trim bench (loop as the source, test low) found no
+operating point for 5 of its 20 fixed-seed samples at slow_cold: dynamic and true gmin stepping, source
+stepping and the transient operating point all failed, the last with NaN on every node. Every sample at the
+other corners converged, as did all 100 samples of the inj bench (test high). Two findings so far, from
+op-only copies of a failing sample's deck (plain ngspice):
+
+1. The same sample converges with the injector removed, and it still fails with the servo removed or with the
+   first cut's injector in place. With test low, the node between the injector's bus switch and the isolation
+   switch in lm_stage1 was held only by the two switches' leakage, femtoamps at -40 C. Two PMOS switches now
+   hold that node at dump while test is low (a T-switch). That cured sample 1 and left 4 of 20 failing.
+2. rshunt=1e13 in place of 1e14 left 1 of 20 failing. We keep 1e14, because a user's simulation will not have
+   our options, and list the row as open.
+
+The count over the whole sign-off's sampled runs is in `doc/review/opcount.txt` (`make review-opcount`).
