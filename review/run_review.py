@@ -291,6 +291,16 @@ def opcount(selected, folder=REPO / "build" / "signoff" / "laumag" / "spec"):
     return lines
 
 
+def signoff_sim(config, bench, corners, samples, folder):
+    """One signoff sim run of a bench in its own folder; its printed lines, less the closing remark."""
+    command = ["signoff", "sim", config, bench, "--corner", corners, "--samples", str(samples),
+               "-j", os.environ.get("REVIEW_JOBS", "4"), "--out", str(folder.relative_to(REPO))]
+    result = subprocess.run(command, cwd=REPO, capture_output=True, text=True, timeout=NGSPICE_TIMEOUT * 4)
+    lines = [line for line in (result.stdout + result.stderr).splitlines()
+             if line.strip() and not line.startswith("Not a sign-off")]
+    return result.returncode, lines
+
+
 PSRR_FIGURES = ("psrr_100", "psrr_1k", "psrr_10k", "loop_current_ua", "stage2_ripple_1k")
 
 
@@ -299,11 +309,9 @@ def psrr(selected, samples=20):
     lines = []
     for name in selected:
         folder = BUILD / f"psrr_{name}"
-        command = ["signoff", "sim", "signoff/laumag.toml", "psrr", "--corner", name, "--samples", str(samples),
-                   "-j", os.environ.get("REVIEW_JOBS", "4"), "--out", str(folder.relative_to(REPO))]
-        result = subprocess.run(command, cwd=REPO, capture_output=True, text=True, timeout=NGSPICE_TIMEOUT * 4)
-        if result.returncode != 0:
-            raise ReviewError(f"signoff sim psrr failed at {name}:\n{result.stdout}{result.stderr}")
+        status, output = signoff_sim("signoff/laumag.toml", "psrr", name, samples, folder)
+        if status != 0:
+            raise ReviewError(f"signoff sim psrr failed at {name}:\n" + "\n".join(output))
         rows = []
         for sample in range(1, samples + 1):
             log = folder / "spec" / "psrr" / f"{name}_sample_{sample}" / "run.log"
@@ -329,11 +337,7 @@ def startup(selected, samples=20):
     lines = []
     for name in selected:
         folder = BUILD / f"startup_{name}"
-        command = ["signoff", "sim", "signoff/laumag.toml", "startup", "--corner", name, "--samples", str(samples),
-                   "-j", os.environ.get("REVIEW_JOBS", "4"), "--out", str(folder.relative_to(REPO))]
-        result = subprocess.run(command, cwd=REPO, capture_output=True, text=True, timeout=NGSPICE_TIMEOUT * 4)
-        lines += [line for line in (result.stdout + result.stderr).splitlines()
-                  if line.strip() and not line.startswith("Not a sign-off")]
+        lines += signoff_sim("signoff/laumag.toml", "startup", name, samples, folder)[1]
         for sample in range(1, samples + 1):
             log = folder / "spec" / "startup" / f"{name}_sample_{sample}" / "post.log"
             text = log.read_text(errors="replace") if log.exists() else "no post log (the run stopped)\n"
@@ -353,16 +357,12 @@ def crossings(selected):
     """Each block's shortest bench at the crossings beyond the sign-off corners, nominal (no mismatch)."""
     lines = []
     for bench in CROSSING_BENCHES:
-        command = ["signoff", "sim", str(CROSSINGS.relative_to(REPO)), bench, "--corner", ",".join(selected),
-                   "--samples", "0", "-j", os.environ.get("REVIEW_JOBS", "4"),
-                   "--out", str((BUILD / f"crossings_{bench}").relative_to(REPO))]
-        result = subprocess.run(command, cwd=REPO, capture_output=True, text=True, timeout=NGSPICE_TIMEOUT * 4)
+        status, output = signoff_sim(str(CROSSINGS.relative_to(REPO)), bench, ",".join(selected), 0,
+                                     BUILD / f"crossings_{bench}")
         lines.append(f"## {bench}")
-        output = [line for line in (result.stdout + result.stderr).splitlines()
-                  if line.strip() and not line.startswith("Not a sign-off")]
         lines += output
-        if result.returncode != 0 and not output:
-            lines.append(f"signoff sim exited {result.returncode} with no output")
+        if status != 0 and not output:
+            lines.append(f"signoff sim exited {status} with no output")
     return lines
 
 

@@ -70,21 +70,23 @@ def write_startup(folder, final_offset):
                    {"v(outp)": [1.655], "v(outn)": [1.653]})
 
 
+def run_startup(folder, final_offset, monkeypatch, capsys):
+    """Figures that post.startup prints for a synthetic settling."""
+    write_startup(folder, final_offset)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    post.startup()
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+
+
 def test_startup_time_of_a_known_settling(tmp_path, monkeypatch, capsys):
     # the differential starts 0.8 V off and must fall inside 10 mV: 30 ms x ln(80)
-    write_startup(tmp_path, 0.0)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    post.startup()
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    printed = run_startup(tmp_path, 0.0, monkeypatch, capsys)
     assert float(printed["reached"]) == 1
     assert float(printed["t_start_ms"]) == pytest.approx(30 * np.log(80), rel=2e-3)
 
 
 def test_startup_that_ends_off_the_operating_point_is_not_reached(tmp_path, monkeypatch, capsys):
-    write_startup(tmp_path, 0.05)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    post.startup()
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    printed = run_startup(tmp_path, 0.05, monkeypatch, capsys)
     assert float(printed["reached"]) == 0
     assert "t_start_ms" not in printed
 
