@@ -162,17 +162,18 @@ impulse run.
        the transconductor gates on the two integrator nodes, and common-mode feedback from the transconductor
        tail (``doc/notes/servo_symmetric.md``). This changed the architecture, so the changed plan went to a
        fresh review first (next table).
-     - Project row psrr_1k (at most 10 mV/V at 1 kHz, nominal, every corner), psrr bench: 0.006 to 0.013 mV/V
-       (signoff sim at tt, hot_low and cold_high). Under mismatch the spread is wide, from a new cause (row
-       R8). Power-up and the impulse now settle as the next rows show.
+     - Project row psrr_1k (at most 10 mV/V at 1 kHz, nominal, every corner), signoff run: 0.006 to 0.013
+       mV/V. Under mismatch the spread is wide, from a new cause (row R8). Power-up and the impulse now
+       settle as rows R5 and S4 show.
    * - R2
      - 33 mV of differential output offset at fast_hot, from gate-induced drain leakage in the OTA's wide
        copy device XMcopy (100u/60u, about 3 V gate to drain). The servo note had blamed the output devices.
      - serious
      - The symmetric servo has no such device; its one copy feeds the common-mode loop, which absorbs any
        leakage, and is 10u/6u. ``doc/notes/servo.md`` now names the right device.
-     - thd bench at fast_hot (stretch row, the miss was put down to this offset): -50.4 dBc against -48.2
-       before (signoff sim, sandbox of the servo). The sign-off's own figure is in the README.
+     - signoff run, thd bench (stretch row, whose miss at fast_hot was put down to this offset): -50.4 dBc at
+       fast_hot against -48.2 before. hot_low is now the worst corner at -49.3 dBc, still a miss, listed in
+       ``signoff/pending``.
    * - R3
      - The control pins and the isolate net had no capacitance, so the 1 kohm pin drive had a 5 ps time
        constant and the injector transient stopped on code edges away from tt.
@@ -223,8 +224,8 @@ impulse run.
        pA/rtHz at tt and 12.90 at hot_low, both at 200 Hz. The input pair still leads (6.7 a side at
        hot_low), and each of the symmetric servo's four integrator devices gives about 1.5 at tt.
    * - R8
-     - Found while closing R1. With mismatch the chain's supply rejection at 1 kHz spreads from about 1 to
-       154 mV/V over 20 samples at tt. Stage 2's resistive tail follows c1 and so vcc, about 133 uA/V of
+     - Found while closing R1. With mismatch the chain's supply rejection at 1 kHz spreads from 1.4 to 84 mV/V
+       (median 22) over 20 samples at tt. Stage 2's resistive tail follows c1 and so vcc, about 133 uA/V of
        common-mode current, which pair and load mismatch turn into a differential signal that stage 3 gains
        up. With the servo holding 40 uA the first stage adds about 15 mV/V of its own.
      - serious
@@ -285,6 +286,7 @@ the headroom near vcc, leakage at 85 C, overload wind-up or start-up latch state
      - A matched start-up aid charges both gates at about 8 nA while the tail is more than about 0.1 V below
        rhead, and is off (under 0.1 pA at 85 C) in operation. The startup bench's flag needs the outputs to
        stay within 10 mV of the operating point to the end of a 1.5 s run.
-     - Project row startup (signoff sim, all five corners, nominal): reached, within 0.02 ms because nominal
-       devices hold no offset. ``make review-startup`` (20 mismatch samples, ``doc/review/startup.txt``):
-       every sample reached, in 47 to 748 ms at tt.
+     - Project row startup (signoff run, all five corners, nominal): reached, within 0.02 ms because nominal
+       devices hold no offset. ``make review-startup`` (20 mismatch samples, ``doc/review/startup.txt``): at
+       tt every sample reached, in 47 to 748 ms; at cold_high 15 of 20 runs stopped on a time step near 9 ms,
+       which stays open in ``signoff/pending``.

@@ -31,32 +31,42 @@ and has no clocked logic.
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), taken by `signoff run signoff/laumag.toml` on
-2026-12-22 with the five corners of the specification; mismatch rows use 20 fixed-seed samples at tt. The worst
-corner is named. The model row has no model yet.
+Every figure below comes from `signoff run signoff/laumag.toml`, run by `.ci/run` in a clean clone with an empty
+HOME on 2026-12-23, at the five corners of the specification. The first stage is simulated from its extracted
+layout (capacitance only, with the input wiring's resistance in the top level) and every other block from its
+schematic; the sign-off's own table calls such a mixed chain "schematic". Mismatch rows run 20 fixed-seed samples
+at each corner. The worst corner is named.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| in_noise (200 Hz to 30 kHz) | at most 16 pA/rtHz | 12.76 | hot_low | schematic |
-| in_noise_1k (stretch) | at most 12 pA/rtHz | 5.91 | hot_low | schematic |
-| zt_1k | at least 1.0 mV/nA | 1.35 (tt 1.76) | hot_low | schematic |
-| f_low | at most 50 Hz | 35.7 | cold_high | schematic |
-| f_high | at least 30 kHz | 278 | slow_cold | schematic |
-| rin_1k | at most 100 ohm | 83.9 | hot_low | schematic |
-| out_cm after trim | within +-50 mV | -5.3 to +5.4 | tt, 20 samples | schematic |
-| inj_fs | 598.5 to 661.5 nA | 626.6 to 637.3 | tt, 20 samples | schematic |
-| power | at most 16 mW | 10.91 | tt | schematic |
-| vce_max | at most 1.5 V | 1.382 | fast_hot | schematic |
-| ve1_min | at least 1.1 V | 1.211 | cold_high | schematic |
-| func_tt, func (zt_tran) | at least 1.0 mV/nA | 1.76 at tt, 1.32 worst | hot_low | schematic |
-| servo_pm | at least 60 deg | 90.0 | cold_high | schematic |
-| thd (stretch) | at most -50 dBc | -48.2, missed (tt -56.1) | fast_hot | schematic |
+| in_noise (200 Hz to 30 kHz) | at most 16 pA/rtHz | 12.89 (tt 10.13) | hot_low | stage 1 extracted |
+| in_noise_1k (stretch) | at most 12 pA/rtHz | 5.92 | hot_low | stage 1 extracted |
+| zt_1k | at least 1.0 mV/nA | 1.352 (tt 1.821) | hot_low | stage 1 extracted |
+| f_low | at most 50 Hz | 36.7 (tt 19.7) | cold_high | stage 1 extracted |
+| f_high | at least 30 kHz | 278.5 | hot_low | stage 1 extracted |
+| rin_1k | at most 100 ohm | 84.5 (tt 52.0) | hot_low | stage 1 extracted |
+| out_cm after trim | within +-50 mV | -4.8 to +4.8 mV at four corners; 4 of 20 samples at slow_cold find no operating point, listed open | all, 20 samples | stage 1 extracted |
+| inj_fs | 598.5 to 661.5 nA | 622.6 to 637.4 | slow_cold, cold_high | stage 1 extracted |
+| power | at most 16 mW | 10.88 | tt | stage 1 extracted |
+| vce_max | at most 1.5 V | 1.398 | fast_hot | stage 1 extracted |
+| ve1_min | at least 1.1 V | 1.211 | cold_high | stage 1 extracted |
+| func_tt, func (zt_tran) | at least 1.0 mV/nA | 1.771 at tt, 1.327 worst | hot_low | stage 1 extracted |
+| servo_pm | at least 60 deg | 89.3 | cold_high | stage 1 extracted |
+| thd (stretch) | at most -50 dBc | -49.3, missed (tt -55.5) | hot_low | stage 1 extracted |
 | model_zt | at most 0.5 dB | not built | | pending |
-| inj_bit0 to inj_bit5 (project rows) | 10 nA x 2^n within 5% | bit 0: 9.89 to 10.45 nA | tt, 20 samples | schematic |
-| vce_trim (project row) | at most 1.5 V | 1.477 | cold_high | schematic |
+| inj_bit0 to inj_bit5 (project rows) | 10 nA x 2^n within 5% | bit 0: 9.80 to 10.25 nA | slow_cold, cold_high | stage 1 extracted |
+| vce_trim (project row) | at most 1.5 V | 1.475 | cold_high | stage 1 extracted |
+| psrr_1k (project row) | at most 10 mV/V | 0.013 (nominal devices) | cold_high | stage 1 extracted |
+| startup (project row) | reached | reached at every corner | all | stage 1 extracted |
+| stage1_rin (`signoff/lm_stage1.toml`) | at most 100 ohm | 84.3 | hot_low | extracted |
 
-Open items are listed in `signoff/pending`, which CI prints. The design review record is in
-`doc/design_review.rst`, and design failures met on the way are in `doc/notes/`.
+The drawn first stage passes its own sign-off (`signoff run signoff/lm_stage1.toml`, SIGNOFF PASS): zero DRC
+errors, an LVS match, its block row, and the planted layout fault caught by LVS. The chain's sign-off ends in
+SIGNOFF OPEN while rows or parts stand in `signoff/pending`, which CI prints. Under mismatch the supply
+rejection is far worse than the nominal row shows (1.4 to 84 mV/V over 20 samples at tt, `make review-psrr`),
+and a power-up that has to null a mismatch offset takes 47 to 748 ms at tt, while at cold_high 15 of 20
+mismatch samples stop on a time step (`make review-startup`). Both are in `doc/review/` and listed as open. The design review record is in `doc/design_review.rst`, and design
+failures met on the way are in `doc/notes/`.
 
 ## Use
 
@@ -67,10 +77,11 @@ make test    # what CI runs: pytest, the drawn first stage and both sign-offs, t
 
 `make run` prints `zt_tran` (mV/nA) and `i_tone` (the injected fundamental, nA) from the transient in which the
 injector steps between codes 16 and 48 at 1 kHz. The project needs `signoff`, the machine's sign-off command, and
-ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is
-signed off; while rows or parts stand in `signoff/pending` it ends in SIGNOFF OPEN. `.ci/run` installs the
-Python packages, checks that ngspice and signoff exist and runs `make test`; the last CI run took 199 s on 8
-cores.
+ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, and KLayout's Python (`$PYTHON_EXE`) for the layout.
+Only a last line of SIGNOFF PASS from `signoff run` is signed off; while rows or parts stand in `signoff/pending`
+the chain's sign-off ends in SIGNOFF OPEN. `.ci/run` installs the Python packages (numpy, pytest, gdstk), checks
+that ngspice, signoff, the kit and KLayout's Python are there, and runs `make test`; the last CI run took 29 min (one run, which failed only on the planted servo fault, since aimed at typical)
+on 8 cores.
 
 `make layout` draws the first stage into `build/gds/lm_stage1.gds`. It takes the kit from `$PDK_ROOT` and
 KLayout's Python from `$PYTHON_EXE`, and stops with a message when either is unset. Other targets: `make tables`

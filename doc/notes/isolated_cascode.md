@@ -1,5 +1,9 @@
 # Isolated cascode: does sign-off read body on source?
 
+The test cell described here has been removed from the repository, because the drawn first stage now holds both
+cascodes in their boxes and its own sign-off (`signoff/lm_stage1.toml`) checks them. The files named below are in
+the project's history.
+
 The stage 1 cascodes (XMcp, XMcn in `ip/lm_stage1.spice`) are sg13_hv NMOS devices whose body is tied to their
 source (q1cp, q1cn, about 1.7 V) inside an isolation box. This removes about 0.4 V of body effect. Before drawing
 stage 1 we built a one-device test cell to see whether `signoff extract` and the drawn checks read such a device
