@@ -48,7 +48,7 @@ XQ3     q3 q3 gnd gnd npn13G2 Nx=10
 
 * VE/rppd converter at the pair's density
 XQv     cv vbase ev gnd npn13G2 Nx=10
-XRcv    pve cv gnd rppd w=2u l=51.5u                        ; about 6.7 kohm, 0.2 V off VCE at 3.63 V, VCB above -0.3 V cold
+XRcv    pve cv gnd rppd w=2u l=76u                          ; about 9.9 kohm, qv's VCE under 1.5 V through an impulse at ff MOS, 85 C, 3.63 V; VCB -0.4 V at ss MOS, -40 C, 2.97 V
 XRv     ev gnd gnd rppd w=2u l=320u                         ; about 41.7 kohm, 30 uA at VE
 XMpv    pve pve vcc vcc sg13_hv_pmos w=120u l=4u ng=12      ; pve master, 30 uA
 XCpv    pve vcc cap_cmim w=40u l=40u

@@ -220,6 +220,31 @@ Xdumpn dump testp busn vcc sg13_hv_pmos w=1u l=0.5u as=1u*0.29u ad=1u*0.29u ps=2
 Xholdp dump testp injp vcc sg13_hv_pmos w=1u l=0.5u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u) ; T-switch centre to dump with test low
 Xholdn dump testp injn vcc sg13_hv_pmos w=1u l=0.5u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
 
+* NMOS halves of the switches that pass the bus level
+* At slow_cold a PMOS with its gate at ground and its body on vcc is barely on at the 1.3 V bus and
+* dump level, and off below it. A Newton iterate that pulled a bus or a leg output low then left it
+* with only the ladder's current sources and femtoamp leakage, and fresh operating points failed.
+* Each PMOS steering, dump and hold switch therefore has an NMOS in parallel, which passes the low
+* levels. A steering NMOS takes the other side's gate, so it opens before its PMOS closes at a code
+* edge and the leg keeps the PMOS path. These are placed last to keep the mismatch draws of the
+* devices above unchanged.
+Xsteer0p_nmos busp gate0n out0 gnd sg13_hv_nmos w=1u l=0.5u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u) ; as the dump NMOS, passes the low levels
+Xsteer0n_nmos busn gate0p out0 gnd sg13_hv_nmos w=1u l=0.5u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
+Xsteer1p_nmos busp gate1n out1 gnd sg13_hv_nmos w=1u l=0.5u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
+Xsteer1n_nmos busn gate1p out1 gnd sg13_hv_nmos w=1u l=0.5u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
+Xsteer2p_nmos busp gate2n out2 gnd sg13_hv_nmos w=1u l=0.5u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
+Xsteer2n_nmos busn gate2p out2 gnd sg13_hv_nmos w=1u l=0.5u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
+Xsteer3p_nmos busp gate3n out3 gnd sg13_hv_nmos w=1u l=0.5u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
+Xsteer3n_nmos busn gate3p out3 gnd sg13_hv_nmos w=1u l=0.5u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
+Xsteer4p_nmos busp gate4n out4 gnd sg13_hv_nmos w=1u l=0.5u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
+Xsteer4n_nmos busn gate4p out4 gnd sg13_hv_nmos w=1u l=0.5u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
+Xsteer5p_nmos busp gate5n out5 gnd sg13_hv_nmos w=1u l=0.5u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
+Xsteer5n_nmos busn gate5p out5 gnd sg13_hv_nmos w=1u l=0.5u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
+Xdumpp_nmos dump testn busp gnd sg13_hv_nmos w=1u l=0.5u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u) ; 1.7 V of gate drive at 2.97 V, off with test high
+Xdumpn_nmos dump testn busn gnd sg13_hv_nmos w=1u l=0.5u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
+Xholdp_nmos dump testn injp gnd sg13_hv_nmos w=1u l=0.5u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u) ; as the dump NMOS
+Xholdn_nmos dump testn injn gnd sg13_hv_nmos w=1u l=0.5u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
+
 * wire load estimates
 * A pin carries 100 fF for about 500 um of route from the IP's edge at 0.2 fF/um, so a 1 kohm
 * drive sees a 100 ps time constant and not a few picoseconds. The isolate net runs about 300 um

@@ -8,15 +8,15 @@ Vdump dump 0 {ve}
 Vinjp injp 0 {ve + offsetp}
 Vinjn injn 0 {ve + offsetn}
 
-* pins through 1 kohm with 10 ns edges, one code a 20 us slot
+* pins through 1 kohm with 10 ns edges opening with 0.1 ns to 1%, as in the chain benches; one code a 20 us slot
 * codes 0, 63, 1, 2, 4, 8, 16, 32, then 63 with test low, then 16, 48 and 16
-Vc0 code0_drive 0 pwl(0u 0 20u 0 20.01u {vdd} 60u {vdd} 60.01u 0 160u 0 160.01u {vdd} 180u {vdd} 180.01u 0)
-Vc1 code1_drive 0 pwl(0u 0 20u 0 20.01u {vdd} 40u {vdd} 40.01u 0 60u 0 60.01u {vdd} 80u {vdd} 80.01u 0 160u 0 160.01u {vdd} 180u {vdd} 180.01u 0)
-Vc2 code2_drive 0 pwl(0u 0 20u 0 20.01u {vdd} 40u {vdd} 40.01u 0 80u 0 80.01u {vdd} 100u {vdd} 100.01u 0 160u 0 160.01u {vdd} 180u {vdd} 180.01u 0)
-Vc3 code3_drive 0 pwl(0u 0 20u 0 20.01u {vdd} 40u {vdd} 40.01u 0 100u 0 100.01u {vdd} 120u {vdd} 120.01u 0 160u 0 160.01u {vdd} 180u {vdd} 180.01u 0)
-Vc4 code4_drive 0 pwl(0u 0 20u 0 20.01u {vdd} 40u {vdd} 40.01u 0 120u 0 120.01u {vdd} 140u {vdd} 140.01u 0 160u 0 160.01u {vdd})
-Vc5 code5_drive 0 pwl(0u 0 20u 0 20.01u {vdd} 40u {vdd} 40.01u 0 140u 0 140.01u {vdd} 180u {vdd} 180.01u 0 200u 0 200.01u {vdd} 220u {vdd} 220.01u 0)
-Vtest test_drive 0 pwl(0u {vdd} 160u {vdd} 160.01u 0 180u 0 180.01u {vdd})
+Vc0 code0_drive 0 pwl(0u 0 20u 0 20000.1n {0.01 * vdd} 20.01u {vdd} 60u {vdd} 60000.1n {0.99 * vdd} 60.01u 0 160u 0 160000.1n {0.01 * vdd} 160.01u {vdd} 180u {vdd} 180000.1n {0.99 * vdd} 180.01u 0)
+Vc1 code1_drive 0 pwl(0u 0 20u 0 20000.1n {0.01 * vdd} 20.01u {vdd} 40u {vdd} 40000.1n {0.99 * vdd} 40.01u 0 60u 0 60000.1n {0.01 * vdd} 60.01u {vdd} 80u {vdd} 80000.1n {0.99 * vdd} 80.01u 0 160u 0 160000.1n {0.01 * vdd} 160.01u {vdd} 180u {vdd} 180000.1n {0.99 * vdd} 180.01u 0)
+Vc2 code2_drive 0 pwl(0u 0 20u 0 20000.1n {0.01 * vdd} 20.01u {vdd} 40u {vdd} 40000.1n {0.99 * vdd} 40.01u 0 80u 0 80000.1n {0.01 * vdd} 80.01u {vdd} 100u {vdd} 100000.1n {0.99 * vdd} 100.01u 0 160u 0 160000.1n {0.01 * vdd} 160.01u {vdd} 180u {vdd} 180000.1n {0.99 * vdd} 180.01u 0)
+Vc3 code3_drive 0 pwl(0u 0 20u 0 20000.1n {0.01 * vdd} 20.01u {vdd} 40u {vdd} 40000.1n {0.99 * vdd} 40.01u 0 100u 0 100000.1n {0.01 * vdd} 100.01u {vdd} 120u {vdd} 120000.1n {0.99 * vdd} 120.01u 0 160u 0 160000.1n {0.01 * vdd} 160.01u {vdd} 180u {vdd} 180000.1n {0.99 * vdd} 180.01u 0)
+Vc4 code4_drive 0 pwl(0u 0 20u 0 20000.1n {0.01 * vdd} 20.01u {vdd} 40u {vdd} 40000.1n {0.99 * vdd} 40.01u 0 120u 0 120000.1n {0.01 * vdd} 120.01u {vdd} 140u {vdd} 140000.1n {0.99 * vdd} 140.01u 0 160u 0 160000.1n {0.01 * vdd} 160.01u {vdd})
+Vc5 code5_drive 0 pwl(0u 0 20u 0 20000.1n {0.01 * vdd} 20.01u {vdd} 40u {vdd} 40000.1n {0.99 * vdd} 40.01u 0 140u 0 140000.1n {0.01 * vdd} 140.01u {vdd} 180u {vdd} 180000.1n {0.99 * vdd} 180.01u 0 200u 0 200000.1n {0.01 * vdd} 200.01u {vdd} 220u {vdd} 220000.1n {0.99 * vdd} 220.01u 0)
+Vtest test_drive 0 pwl(0u {vdd} 160u {vdd} 160000.1n {0.99 * vdd} 160.01u 0 180u 0 180000.1n {0.01 * vdd} 180.01u {vdd})
 R0 code0_drive code0 1k
 R1 code1_drive code1 1k
 R2 code2_drive code2 1k

@@ -269,6 +269,7 @@ VBASE_LEFT = (-6.2, -4.7)
 VBASE_RIGHT = (223.1, 224.6)
 CN_TRUNK = (225.4, 227.4)
 EMITTER_TRUNK = {"p": (CENTRE_X - 58, CENTRE_X - 30), "n": (CENTRE_X + 30, CENTRE_X + 58)}   # TopMetal2
+DUMMY_STRIPS = [(CENTRE_X - 97.85, CENTRE_X - 93.85), (CENTRE_X + 93.85, CENTRE_X + 97.85)]   # Metal3, end columns
 
 
 def row_positions():
@@ -293,9 +294,11 @@ def pair_array():
             device = Placed("pr_npn13g2_nx10", x, y, mirrored)
             active = (kind in EMITTER and column in ACTIVE_COLUMNS) or (kind == "centre" and column == 4)
             if not active:
-                # dummy: collector, base and emitter shorted
+                # dummy: collector, base and emitter shorted, emitter strip up to the ground mesh
                 device.box("M1", 17.22, -1.26, 17.575, 1.46)
                 device.box("V1", 17.30, -0.095, 17.49, 0.095)
+                device.box("M3", -0.6, -0.7, 17.25, 0.7)
+                device.vias("M2", 0.0, -0.7, 16.65, 0.7)
                 continue
             npn_pads(device, 17.575)
             device.vias("M2", -0.925, -0.77, 17.575, 0.77)
@@ -321,7 +324,30 @@ def pair_array():
     label("M4", "ve", 235.0, centre)
 
     channels(rows)
+    dummy_ground(rows)
     return rows
+
+
+def dummy_ground(rows):
+    """Metal3 mesh over the dummies, tied to the ground line on the right edge by one Metal4 run.
+
+    A dummy left on its own shorted net floats on its collector-substrate junction, and such nodes drift in the
+    cold and upset the solver, so every dummy goes to gnd. The mesh keeps to the dummy rows, the centre row and
+    the two end columns, clear of the Metal3 emitter buses and of the trunks at the row ends.
+    """
+    for index in (0, len(ROWS) - 1):
+        rect("M3", -0.6, rows[index] - 0.7, 9 * PITCH_X + 17.25, rows[index] + 0.7)
+    centre = rows[ROWS.index("centre")]
+    rect("M3", 0.5 * PITCH_X - 0.6, centre - 0.7, 3.5 * PITCH_X + 17.25, centre + 0.7)
+    rect("M3", 5.5 * PITCH_X - 0.6, centre - 0.7, 8.5 * PITCH_X + 17.25, centre + 0.7)
+    for left, right in DUMMY_STRIPS:
+        rect("M3", left, rows[0] - 0.7, right, rows[-1] + 0.7)
+
+    # feed from the lowest dummy row
+    y = rows[0]
+    rect("M4", 9 * PITCH_X + 12.0, y - 0.7, 259.0, y + 0.7)
+    vias("M3", 9 * PITCH_X + 12.0, y - 0.7, 9 * PITCH_X + 17.25, y + 0.7)
+    vias("M3", 257.0, y - 0.7, 259.0, y + 0.7)
 
 
 def side_net(index, upward):

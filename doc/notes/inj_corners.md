@@ -79,3 +79,12 @@ no current would float without the split termination.
 
 With test low, the node between each bus switch and its isolation switch now has a third switch to dump, so
 it no longer floats on leakage (`op_convergence.md`).
+
+## The block bench at the fast-MOS cold crossings
+
+The injector's block bench (`benches/blocks/lm_inj_unit.sp`) stopped on a time step at fmos_cold_low and
+fmos_cold_high in the crossings run, 3 ns into the edge where all six code pins switch together, with the
+trouble on its ideal ibias feed. The chain's own inj bench ran at both crossings. The block bench still used
+plain 10 ns edges, while the chain benches open each edge with a 0.1 ns segment to 1%. With the same edges the
+block bench runs at both crossings and gives 629.9 and 630.4 nA full scale (signoff sim through
+review/blocks.toml, schematic).

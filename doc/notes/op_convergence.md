@@ -51,3 +51,34 @@ op-only copies of a failing sample's deck (plain ngspice):
    our options, and list the row as open.
 
 The count over the whole sign-off's sampled runs is in `doc/review/opcount.txt` (`make review-opcount`).
+
+## Injector switches as transmission gates
+
+The injector's bus and dump level is about 1.3 V at slow_cold. Every switch on that level (steering, dump and
+hold) was a PMOS with its gate at ground and its body on vcc, which is barely on at 1.3 V and off below it once
+the body effect is counted. A Newton iterate that took a bus or a leg output low therefore left it with only the
+ladder's current sources and femtoamp leakage. On a failing sample (trim bench, slow_cold sample 1, op-only copy
+in plain ngspice), a wider dump PMOS or the switch bodies on top did not help, while a nodeset on busp and busn
+alone, at the solution or at 2 V, made it converge, and so did an NMOS in parallel with each dump switch.
+
+Each steering, dump and hold PMOS now has an NMOS in parallel. The dump and hold NMOS take testn. A steering NMOS
+takes the gate of the other side's PMOS, so in steady state it is on with its own PMOS, and at a code edge it opens
+before that PMOS closes, so the leg keeps its PMOS path. The new devices are placed last in lm_inj, so the mismatch
+draws of the others stay as they were and the runs below compare the same samples.
+
+All runs are schematic apart from the extracted lm_stage1, with the sign-off options (rshunt=1e14).
+
+| Run | lm_inj | trim, slow_cold, samples with no fresh operating point |
+|---|---|---|
+| `build/opfix/base2` | PMOS switches | 3 of 20 (samples 1, 16, 19) |
+| `build/opfix/fix3` | NMOS halves | 1 of 20 (sample 19) |
+
+Sample 19 still fails with the injector removed and its pins held, so its cause lies outside lm_inj and is open.
+At tt the figures did not move: inj i_bit0 10.039 against 10.038 nA and i_fs 630.99 nA in both
+(`build/opfix/tt_inj_base`, `build/opfix/tt_inj`), trim cm_err 4.182 mV in both (`build/opfix/tt_trim_base`,
+`build/opfix/tt_trim`).
+
+Note that which samples fail shifts with any change that moves the mismatch draws or the drawn stage 1, so a
+count should be compared only between runs with the same draws. The stage-1 layout change that grounds the dummies
+came between two runs with the old injector, and the count went from 5 (samples 1, 2, 7, 15, 16,
+`build/opfix/base`) to 3 (`build/opfix/base2`).

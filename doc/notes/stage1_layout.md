@@ -11,7 +11,7 @@ The input pair sits in the middle as 11 rows of npn13G2 Nx=10 at the 22.45 um sh
 one side only, and the rows run p n n p, replica, p n n p from the bottom, so both sides have their centroid on
 the replica XQr. A dummy sits at each end of every row, and a full dummy row lies above and below the pair. The
 centre row is offset by half a pitch so that XQr lands on the array's centre, with four dummies on either side.
-The dummies have collector, base and emitter shorted, and LVS drops them.
+Every dummy has collector, base and emitter shorted and tied to gnd, and LVS drops them.
 
 | Region | Contents |
 | --- | --- |
@@ -53,7 +53,7 @@ lm_stage2 around the extracted stage (`signoff run signoff/lm_stage1.toml`).
 | --- | --- |
 | tt | 51.8 |
 | slow_cold | 36.8 |
-| fast_hot | 62.6 |
+| fast_hot | 62.7 |
 | hot_low | 84.3 |
 | cold_high | 28.7 |
 
@@ -92,3 +92,65 @@ All of these come from `signoff run signoff/lm_stage1.toml --only drawn` on the 
 - Antenna and density rules were not run.
 - The rings of the cascode boxes sit on the drains. vcc would give more reverse bias and keep the ring's well
   capacitance off c1p and c1n. Magic extracts no well diode, so no simulation sees either choice.
+
+## Dummy tie-off
+
+The array holds 44 dummy npn13G2: ten in each dummy row, eight in the centre row beside XQr, and one at each end
+of the eight pair rows. At first each dummy had collector, base and emitter shorted on a Metal1 box and nothing
+else, so the extracted netlist carried 44 nets (named `emitter_...` by Magic) held only by the collector-substrate
+junction. In a power-up run at -40 C these nets drifted from 0.49 V to 0.26 V over 10 ms, and nodes like that are
+a known source of failed operating points and "timestep too small" stops in the cold.
+
+Every dummy's emitter strip now has a row of Via2 to a Metal3 box over it. The boxes are joined by a Metal3 mesh
+that stays on the dummies: a strip along each dummy row, one along each half of the centre row (stopping 4.3 um
+short of the replica's Metal3), and a vertical strip 4 um wide over each end column, placed mirror-symmetric about
+the array's centre. The Metal3 emitter buses start 6 um inside the strips and the row-end trunks lie at least 3.8 um
+outside the mesh, so no pair net is touched. One Metal4 run from the lowest dummy row reaches the Metal3 ground
+line at the right edge (x 257 to 259), which is fed from the ground strap over the substrate tap. The dummies carry
+no current, so a single feed is enough.
+
+With all four terminals on gnd, LVS drops the dummies as before, and `ip/lm_stage1.spice` needs no change. The
+input wiring resistance that `draw.py` prints is unchanged (57 and 58 mohm typical, 111 and 112 mohm high sheet
+at 85 C).
+
+### Extracted layout
+
+| Item | Floating dummies | Tied dummies |
+| --- | --- | --- |
+| nets in the extracted netlist | 148 | 104 |
+| nets on the terminals of one device only | 44 (the dummies) | 0 |
+| npn13G2 with C, B, E and substrate on gnd | 0 | 44 |
+| other devices and their nets | | identical |
+| wiring capacitance (CELL.wiring_fF) | 7990 fF | 7896 fF |
+| vbase, total capacitance | 687 fF | 712 fF |
+| q1cp and q1cn, total capacitance | 396 and 360 fF | 402 and 366 fF |
+
+The only other nets on no device terminal are the 46 resistor bodies that Magic extracts as floating nodes (20 of
+RE, 12 of RL, 14 of XRx and XRy, each held by `Rfloat ... 1e15`). The layout notes explain why they load nothing.
+
+### Runs
+
+| Run | Command | Result |
+| --- | --- | --- |
+| sign-off | `make layout` then `signoff run signoff/lm_stage1.toml` | SIGNOFF PASS, 86 devices and 14 ports match, fault still caught by LVS, rin_1k 84.29 ohm at hot_low |
+| ac | `signoff sim signoff/laumag.toml ac --corner hot_low --samples 0 -j 2 --out build/dummies/ac` | zt_1k 1.352 mV/nA, rin_1k 84.52 ohm, f_high 278.5 kHz, f_low 10.32 Hz |
+| startup | `signoff sim signoff/laumag.toml startup --corner cold_high --samples 20 -j 2 --out build/dummies/startup` | nominal reached at 0.018 ms, 14 of 20 samples stop |
+| floating | the 20 sample decks of the startup run with the dummies floated again, same instance order (build/dummies/ab) | 15 of 20 samples stop |
+
+Magic numbers the devices differently once the dummies are tied, and the mismatch draws follow the instance
+order, so a sample here is not the same circuit as the sample of the same number in the earlier 14-of-20 record
+(doc/notes/startup_cold_nan.md). The floating run keeps the new order and so compares like with like.
+
+| Group | Tied dummies | Floating dummies |
+| --- | --- | --- |
+| reached | samples 1, 2, 4, 7, 8, 18 | samples 1, 4, 7, 18, 19 |
+| early ramp stop (1 us to 1.2 ms) | 5, 6, 12, 13, 16 | 5, 6, 12, 13, 16, at the same times |
+| servo release stop (8.6 to 9.8 ms) | 3, 9, 10, 11, 14, 15, 17, 19, 20 | 2, 3, 8, 9, 10, 11, 14, 15, 17, 20 |
+| operating point (`op`) fails | sample 3 | sample 3 |
+
+Tying the dummies removes the floating nets but does not cure the cold stops: the early group is unchanged, and
+the release group only changes members, as any change of the step sequence does. Sample 3 fails its `op` in both
+forms (gmin and source stepping and the transient op all fail). The kit's "temperature limiting function
+received NaN" comes first, and the singular-matrix warnings that follow name an internal node of a dummy in both
+forms (X202 tied, X178 and X190 floating), so they show where the NaN landed and not a cause. All figures here are from the chain with the
+extracted stage 1 and the schematic of the other blocks.
