@@ -87,14 +87,20 @@ def noise():
     figure("in_1k", measure.value_at(freq, spectrum, SIGNAL_FREQUENCY))
 
 
-def ac():
-    plot = rawfile.read_plot(run_folder() / "ac.raw", "ac")
-    freq = plot.scale
+def transimpedance(plot):
+    """Zt and Zin in ohm from the ac bench's plot, the current taken across the 10 Mohm drives."""
     current_in = (plot["v(drive_p)"] - plot["v(inp)"]) / DRIVE_RESISTANCE
     current_out = (plot["v(inn)"] - plot["v(drive_n)"]) / DRIVE_RESISTANCE
     current = (current_in + current_out) / 2
     zt = (plot["v(outp)"] - plot["v(outn)"]) / current
     zin = (plot["v(inp)"] - plot["v(inn)"]) / current
+    return zt, zin
+
+
+def ac():
+    plot = rawfile.read_plot(run_folder() / "ac.raw", "ac")
+    freq = plot.scale
+    zt, zin = transimpedance(plot)
     figure("zt_1k", abs(measure.value_at(freq, zt, SIGNAL_FREQUENCY)) * 1e-6)
     figure("f_low", measure.corner_3db(freq, zt, SIGNAL_FREQUENCY, "low"))
     figure("f_high", measure.corner_3db(freq, zt, SIGNAL_FREQUENCY, "high") * 1e-3)
