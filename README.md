@@ -4,8 +4,9 @@ Laumag is a low-input-impedance VLF current preamplifier for a magnetic-loop rec
 drives the emitters of a common-base npn13G2 pair directly, and three DC-coupled stages turn its current into a
 differential voltage of about 1.7 mV/nA around mid-supply. A DC servo nulls the offset that the loop's DC short
 puts across the input pair. A 6-bit current DAC injects a known 1 kHz square wave for production test, and a
-4-bit static trim centres the output common mode. It runs from one 3.3 V supply and a 10 uA reference current,
-and has no clocked logic.
+4-bit static trim centres the output common mode. It runs from one 3.3 V supply and a 10 uA reference current.
+Its control pins are static CMOS levels into transistor buffers, so the IP has no clocked logic and therefore no
+RTL, logic bench or OpenROAD flow. The datasheet is `doc/datasheet.md`.
 
 ```
             iref            test  code[5:0]           trim[3:0]
@@ -109,10 +110,11 @@ BENCH --corner NAME` at any corner of the sign-off or of the crossings.
 | Folder | Contents |
 |---|---|
 | `ip/` | one hand-written subcircuit a block, and the top level `laumag.spice` |
-| `benches/` | ngspice decks, one per bench of the sign-off, and block benches in `benches/blocks/` |
-| `laumag/` | measurement code that the benches' post scripts import |
+| `benches/` | ngspice decks, one per bench of the sign-off, block benches in `benches/blocks/` and the model's block decks in `benches/model/` |
+| `laumag/` | measurement code that the benches' post scripts import, the model (`model.py`) and its bench (`model_bench.py`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `sizing/` | gm/ID, HBT density and resistor noise sweeps, and their tables |
+| `doc/` | the datasheet, its plots and their generator `plots.py`, the design review, notes and review records |
 | `review/` | design-review runs and `blocks.toml`, the block benches with the crossing corners |
 | `layout/lm_stage1/` | the first stage's gdstk script, its KLayout step and a picture of the layout |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
