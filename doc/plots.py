@@ -74,16 +74,25 @@ def noise_plot(run):
 
 def response_plot(run):
     fig, axis = figure("Transimpedance", "frequency (Hz)", "mV/nA")
+    missing = []
     for index, corner in enumerate(CORNERS):
         colour = f"C{index}"
         plot = rawfile.read_plot(run / "ac" / corner / "ac.raw", "ac")
         zt, _ = post.transimpedance(plot)
         axis.loglog(plot.scale.real, np.abs(zt) * 1e-6, color=colour, label=f"{corner}, 10 Mohm")
-        params = json.loads((run / "model" / corner / "model_params.json").read_text())
-        freq = np.logspace(0, 7, 400)
-        loop = model.transimpedance(freq, params, source="loop")
-        axis.loglog(freq, np.abs(loop) * 1e-6, color=colour, linestyle="--", linewidth=0.9)
-    axis.plot([], [], color="k", linestyle="--", label="loop connected (model)")
+        # the model bench writes its parameters only when every block run found its operating point
+        record = run / "model" / corner / "model_params.json"
+        if record.is_file():
+            params = json.loads(record.read_text())
+            freq = np.logspace(0, 7, 400)
+            loop = model.transimpedance(freq, params, source="loop")
+            axis.loglog(freq, np.abs(loop) * 1e-6, color=colour, linestyle="--", linewidth=0.9)
+        else:
+            missing.append(corner)
+    label = "loop connected (model)"
+    if missing:
+        label += ", none at " + " and ".join(missing)
+    axis.plot([], [], color="k", linestyle="--", label=label)
     axis.set_ylim(1e-2, 5)
     axis.legend(fontsize=7)
     save(fig, "response.png", "solid: chain ac, first stage extracted; dashed: model from block runs (signoff run)")

@@ -32,11 +32,12 @@ RTL, logic bench or OpenROAD flow. The datasheet is `doc/datasheet.md`.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/laumag.toml`, run by `.ci/run` in a clean clone with an empty
-HOME on 2026-12-23, at the five corners of the specification. The first stage is simulated from its extracted
-layout (capacitance only, with the input wiring's resistance in the top level) and every other block from its
-schematic; the sign-off's own table calls such a mixed chain "schematic". Mismatch rows run 20 fixed-seed samples
-at each corner. The worst corner is named.
+Every figure below comes from `signoff run signoff/laumag.toml --release`, run locally on 2026-12-23 on the commit
+that carries this pending list, at the five corners of the specification; the clean-clone CI run of the same
+commit (see Use) gave the same verdict on every row. The first stage is simulated from its extracted layout
+(capacitance only, with the input wiring's resistance in the top level) and every other block from its schematic;
+the sign-off's own table calls such a mixed chain "schematic". Mismatch rows run 20 fixed-seed samples at each
+corner. The worst corner is named. `doc/datasheet.md` gives the same figures with their conditions.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -46,28 +47,31 @@ at each corner. The worst corner is named.
 | f_low | at most 50 Hz | 36.7 (tt 19.7) | cold_high | stage 1 extracted |
 | f_high | at least 30 kHz | 278.5 | hot_low | stage 1 extracted |
 | rin_1k | at most 100 ohm | 84.5 (tt 52.0) | hot_low | stage 1 extracted |
-| out_cm after trim | within +-50 mV | -4.8 to +4.8 mV at four corners; 4 of 20 samples at slow_cold find no operating point, listed open | all, 20 samples | stage 1 extracted |
-| inj_fs | 598.5 to 661.5 nA | 622.6 to 637.4 | slow_cold, cold_high | stage 1 extracted |
+| out_cm after trim | within +-50 mV | -5.4 to +4.9 mV over 98 samples; 2 of 100 find no operating point, listed open | all, 20 samples | stage 1 extracted |
+| inj_fs | 598.5 to 661.5 nA | 622.6 to 637.4 over 98 samples; 2 of 100 at slow_cold find no operating point, listed open | slow_cold, cold_high | stage 1 extracted |
 | power | at most 16 mW | 10.88 | tt | stage 1 extracted |
-| vce_max | at most 1.5 V | 1.398 | fast_hot | stage 1 extracted |
+| vce_max | at most 1.5 V | 1.366 | slow_cold | stage 1 extracted |
 | ve1_min | at least 1.1 V | 1.211 | cold_high | stage 1 extracted |
 | func_tt, func (zt_tran) | at least 1.0 mV/nA | 1.771 at tt, 1.327 worst | hot_low | stage 1 extracted |
 | servo_pm | at least 60 deg | 89.3 | cold_high | stage 1 extracted |
 | thd (stretch) | at most -50 dBc | -49.3, missed (tt -55.5) | hot_low | stage 1 extracted |
-| model_zt | at most 0.5 dB | not built | | pending |
-| inj_bit0 to inj_bit5 (project rows) | 10 nA x 2^n within 5% | bit 0: 9.80 to 10.25 nA | slow_cold, cold_high | stage 1 extracted |
-| vce_trim (project row) | at most 1.5 V | 1.475 | cold_high | stage 1 extracted |
+| model_zt | at most 0.5 dB | 0.141 at three corners; no figure at slow_cold and cold_high, listed open | fast_hot | model from block runs against the chain |
+| inj_bit0 to inj_bit5 (project rows) | 10 nA x 2^n within 5% | bit 0: 9.80 to 10.25 nA over 98 samples | slow_cold, cold_high | stage 1 extracted |
+| vce_trim (project row) | at most 1.5 V | 1.475 at four corners; no operating point at fast_hot, listed open | cold_high | stage 1 extracted |
 | psrr_1k (project row) | at most 10 mV/V | 0.013 (nominal devices) | cold_high | stage 1 extracted |
-| startup (project row) | reached | reached at every corner | all | stage 1 extracted |
+| startup, startup_tt (project rows) | reached | reached at every corner, 16 to 22 us | all | stage 1 extracted |
 | stage1_rin (`signoff/lm_stage1.toml`) | at most 100 ohm | 84.3 | hot_low | extracted |
 
-The drawn first stage passes its own sign-off (`signoff run signoff/lm_stage1.toml`, SIGNOFF PASS): zero DRC
-errors, an LVS match, its block row, and the planted layout fault caught by LVS. The chain's sign-off ends in
-SIGNOFF OPEN while rows or parts stand in `signoff/pending`, which CI prints. Under mismatch the supply
-rejection is far worse than the nominal row shows (1.4 to 84 mV/V over 20 samples at tt, `make review-psrr`),
-and a power-up that has to null a mismatch offset takes 47 to 748 ms at tt, while at cold_high 15 of 20
-mismatch samples stop on a time step (`make review-startup`). Both are in `doc/review/` and listed as open. The design review record is in `doc/design_review.rst`, and design
-failures met on the way are in `doc/notes/`.
+The drawn first stage passes its own sign-off (`signoff run signoff/lm_stage1.toml --release`, SIGNOFF PASS): zero
+DRC errors, an LVS match, its block row, and the planted layout fault caught by LVS. The chain's release check ends
+in SIGNOFF FAIL, because rows stand open: at single corners and samples ngspice finds no operating point after a
+NaN from the HBT model's self-heating (`doc/notes/op_convergence.md`, `doc/notes/model_block_runs.md`). The same
+run without `--release`, as CI runs it, ends in SIGNOFF OPEN while those rows stand in `signoff/pending`, which CI
+prints. Under mismatch the supply rejection is far worse than the nominal row shows (1.4 to 84 mV/V over 20
+samples at tt, `make review-psrr`), and a power-up that has to null a mismatch offset takes 47 to 748 ms at tt,
+while at cold_high 14 of 20 mismatch samples stop on a time step (`doc/notes/startup_cold_nan.md`). Both are listed
+as open. The design review record is in `doc/design_review.rst`, and design failures met on the way are in
+`doc/notes/`.
 
 ## Use
 
@@ -81,8 +85,10 @@ injector steps between codes 16 and 48 at 1 kHz. The project needs `signoff`, th
 ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, and KLayout's Python (`$PYTHON_EXE`) for the layout.
 Only a last line of SIGNOFF PASS from `signoff run` is signed off; while rows or parts stand in `signoff/pending`
 the chain's sign-off ends in SIGNOFF OPEN. `.ci/run` installs the Python packages (numpy, pytest, gdstk), checks
-that ngspice, signoff, the kit and KLayout's Python are there, and runs `make test`; the last CI run took 29 min (one run, which failed only on the planted servo fault, since aimed at typical)
+that ngspice, signoff, the kit and KLayout's Python are there, and runs `make test`; the last CI run (2026-12-23, clean clone, empty HOME) took 19 min
 on 8 cores.
+
+`python3 doc/plots.py` redraws the datasheet's plots from the last whole sign-off run in `build/signoff/laumag` and the drawn GDS (it needs matplotlib, which CI does not install). `doc/review/release.txt` holds the last release check.
 
 `make layout` draws the first stage into `build/gds/lm_stage1.gds`. It takes the kit from `$PDK_ROOT` and
 KLayout's Python from `$PYTHON_EXE`, and stops with a message when either is unset. Other targets: `make tables`

@@ -73,7 +73,19 @@ All runs are schematic apart from the extracted lm_stage1, with the sign-off opt
 | `build/opfix/base2` | PMOS switches | 3 of 20 (samples 1, 16, 19) |
 | `build/opfix/fix3` | NMOS halves | 1 of 20 (sample 19) |
 
-Sample 19 still fails with the injector removed and its pins held, so its cause lies outside lm_inj and is open.
+The inj bench at slow_cold (test high) did not get better: 2 of 20 samples failed with the PMOS switches
+(`build/opfix/sc_inj_base`, samples 12 and 16) and 3 of 20 with the NMOS halves (`build/opfix/sc_inj`, samples 2, 6
+and 9). Both of these runs had the first stage's dummies tied to ve for a while, a change that was since undone.
+The whole local release run with the NMOS halves and the dummies on gnd lost 2 of 100 trim samples (slow_cold
+19, cold_high 3) and 2 of 100 inj samples (slow_cold 9 and 19), and the vcetrim bench at fast_hot
+(`doc/review/release.txt`). In every failing run the direct Newton iteration fails at slow_cold even on good
+samples, and nearly any small change rescues one sample and loses another, which points to a fragility of the
+whole chain at -40 C (and to the NaN that `startup_cold_nan.md` describes) rather than to one node. The isolation
+switches in lm_stage1 (XMip, XMin) are PMOS only on the same 1.3 V level; an NMOS half on each needs a complement
+of isolate and a change to the drawn stage, and was not tried.
+
+Sample 19 still fails with lm_inj replaced by a source on isolate and 1 Mohm from each bus pin to dump, so its
+cause lies outside lm_inj and is open.
 At tt the figures did not move: inj i_bit0 10.039 against 10.038 nA and i_fs 630.99 nA in both
 (`build/opfix/tt_inj_base`, `build/opfix/tt_inj`), trim cm_err 4.182 mV in both (`build/opfix/tt_trim_base`,
 `build/opfix/tt_trim`).
@@ -82,3 +94,10 @@ Note that which samples fail shifts with any change that moves the mismatch draw
 count should be compared only between runs with the same draws. The stage-1 layout change that grounds the dummies
 came between two runs with the old injector, and the count went from 5 (samples 1, 2, 7, 15, 16,
 `build/opfix/base`) to 3 (`build/opfix/base2`).
+
+The injector bench at slow_cold (test high) does not improve. With the grounded dummies and the old injector 2 of
+its 20 samples found no fresh operating point (samples 12 and 16, `build/opfix/sc_inj_base`), and with the NMOS
+halves 3 of 20 (samples 2, 6 and 9, `build/opfix/sc_inj`). Over both benches the count goes from 5 to 4, and the
+samples that fail move. We read this as a chain-level fragility of the homotopy at -40 C that no single injector
+node explains. The bus mechanism above is real (a nodeset on two nodes decides sample 1), but it is one of several,
+and the remaining samples are open.
