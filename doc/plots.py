@@ -62,6 +62,17 @@ def samples(run, bench, corner, raw):
     return written, len(folders)
 
 
+def sample_levels(run, bench, corner, raw, trace, slots, slot, window):
+    """Slot means of trace(plot) in every sample of a stepped transient that wrote its raw file."""
+    folders, total = samples(run, bench, corner, raw)
+    levels = []
+    for folder in folders:
+        plot = rawfile.read_plot(folder / raw, "tran")
+        levels.append(post.slot_means(plot, trace(plot), slots, slot, window, bench))
+    label = corner if len(folders) == total else f"{corner} ({len(folders)} of {total} ran)"
+    return np.array(levels), label
+
+
 def noise_plot(run):
     fig, axis = figure("Input-referred current noise, loop as source", "frequency (Hz)", "pA/rtHz")
     for corner in CORNERS:
@@ -102,15 +113,12 @@ def trim_plot(run):
     fig, axis = figure("Output common mode against trim code, 20 samples", "trim code",
                        "output common mode - vcc/2 (mV)")
     for index, corner in enumerate(CORNERS):
-        levels = []
-        folders, total = samples(run, "trim", corner, "trim.raw")
-        for folder in folders:
-            plot = rawfile.read_plot(folder / "trim.raw", "tran")
-            common = (plot["v(outp)"] + plot["v(outn)"]) / 2 - SUPPLY[corner] / 2
-            levels.append(post.slot_means(plot, common, 16, post.TRIM_SLOT, post.TRIM_WINDOW, "trim"))
-        levels = np.array(levels) * 1e3
+        levels, label = sample_levels(
+            run, "trim", corner, "trim.raw",
+            lambda plot: (plot["v(outp)"] + plot["v(outn)"]) / 2 - SUPPLY[corner] / 2,
+            16, post.TRIM_SLOT, post.TRIM_WINDOW)
+        levels = levels * 1e3
         codes = np.arange(16)
-        label = corner if len(folders) == total else f"{corner} ({len(folders)} of {total} ran)"
         axis.plot(codes, np.median(levels, axis=0), color=f"C{index}", label=label)
         axis.fill_between(codes, levels.min(axis=0), levels.max(axis=0), color=f"C{index}", alpha=0.15)
     axis.axhspan(-50, 50, color="k", alpha=0.06, label="after trim, limit")
@@ -122,22 +130,16 @@ def injector_plot(run):
     fig, axis = figure("Injector delivered current against code, 20 samples", "code",
                        "error against 10 nA a code (%)")
     for index, corner in enumerate(CORNERS):
-        delivered = []
-        folders, total = samples(run, "inj", corner, "inj.raw")
-        for folder in folders:
-            plot = rawfile.read_plot(folder / "inj.raw", "tran")
-            level = (plot["i(vap)"] - plot["i(van)"]) / 2 * 1e9
-            means = post.slot_means(plot, level, len(post.INJ_CODES), post.INJ_SLOT, post.INJ_SLOT / 4,
-                                    "injector")
-            delivered.append(means - means[0])
-        delivered = np.array(delivered)[:, 1:]
+        means, label = sample_levels(
+            run, "inj", corner, "inj.raw", lambda plot: (plot["i(vap)"] - plot["i(van)"]) / 2 * 1e9,
+            len(post.INJ_CODES), post.INJ_SLOT, post.INJ_SLOT / 4)
+        delivered = (means - means[:, :1])[:, 1:]
         codes = np.array(post.INJ_CODES[1:])
         error = (delivered / (10 * codes) - 1) * 100
         median = np.median(error, axis=0)
         axis.errorbar(codes * (1 + (index - 2) * 0.04), median,
                       yerr=[median - error.min(axis=0), error.max(axis=0) - median],
-                      fmt="o-", markersize=3, linewidth=0.8, capsize=2, color=f"C{index}",
-                      label=corner if len(folders) == total else f"{corner} ({len(folders)} of {total} ran)")
+                      fmt="o-", markersize=3, linewidth=0.8, capsize=2, color=f"C{index}", label=label)
     axis.set_xscale("log", base=2)
     axis.set_xticks(post.INJ_CODES[1:], [str(code) for code in post.INJ_CODES[1:]])
     axis.axhspan(-5, 5, color="k", alpha=0.06, label="limit, full scale and bits")

@@ -10,6 +10,8 @@ import math
 
 import numpy as np
 
+from laumag import measure
+
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
 CELSIUS = 273.15
@@ -124,15 +126,7 @@ def transimpedance(f, p, source="10meg"):
 def upper_corner(p, f_start=1e3):
     """-3 dB point above the band, found on the model's own response."""
     grid = np.logspace(math.log10(f_start), 9, 4001)
-    magnitude = np.abs(transimpedance(grid, p))
-    below = np.nonzero(magnitude < magnitude[0] / math.sqrt(2))[0]
-    if not len(below):
-        raise ValueError("model response does not fall 3 dB below 1 GHz")
-    i = below[0]
-    f_a, f_b = grid[i - 1], grid[i]
-    m_a, m_b = magnitude[i - 1], magnitude[i]
-    target = magnitude[0] / math.sqrt(2)
-    return float(f_a * (f_b / f_a) ** ((m_a - target) / (m_a - m_b)))
+    return measure.corner_3db(grid, transimpedance(grid, p), f_start, "high")
 
 
 def input_resistance(p):

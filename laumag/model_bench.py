@@ -117,22 +117,21 @@ def stage1_run(folder, header, netlist, i_servo):
                    {"i_servo": i_servo})
     op = read_block(run / "stage1_op.raw", "op")
     ac = read_block(run / "stage1_ac.raw", "ac")
-    resistors = resistor_run(folder, header, netlist, op)
+    resistors = resistor_run(folder, header, netlist)
     v = {name: at(op, f"v({name})").real for name in ("inp", "inn", "c1p", "c1n", "q1cp", "vbase")}
     v["vcc"] = float(os.environ["SIGNOFF_VDD"])
     i_e = (v["inp"] + v["inn"]) / 2 / resistors["re_resistor"]
     i_c = ((v["vcc"] - v["c1p"]) + (v["vcc"] - v["c1n"])) / 2 / resistors["rl1"] + i_servo
     z_in = at(ac, "v(inp)") - at(ac, "v(inn)")
     re1 = 1.0 / (2.0 / z_in.real - 1.0 / resistors["re_resistor"])
-    z1 = at(ac, "v(c1p)") - at(ac, "v(c1n)")
     params = {"ic1": i_c, "alpha1": i_c / i_e, "re1": re1, "v_c1p": v["c1p"], "v_c1n": v["c1n"],
-              "z1_block": abs(z1), "v_q1c": v["q1cp"], "v_base": v["vbase"]}
+              "v_q1c": v["q1cp"], "v_base": v["vbase"]}
     params.update(resistors)
     params.update(source_run(folder, header, netlist, params, i_e, i_c - i_servo))
     return params
 
 
-def resistor_run(folder, header, netlist, op):
+def resistor_run(folder, header, netlist):
     """RE and RL1 copies at the corner, each across a 1 V source."""
     body = "\n".join([
         "Laumag model block run: RE and RL1 copies",
@@ -177,17 +176,6 @@ def source_run(folder, header, netlist, p, i_e, i_rl):
             "noise_freq_sources": re_plot.scale.real}
 
 
-def corner_of(freq, gain):
-    magnitude = np.abs(gain)
-    target = magnitude[0] / math.sqrt(2)
-    below = np.nonzero(magnitude < target)[0]
-    if not len(below):
-        raise ModelRunError("a stage's gain does not fall 3 dB within its sweep")
-    i = below[0]
-    return float(freq[i - 1] * (freq[i] / freq[i - 1]) ** (
-        (magnitude[i - 1] - target) / (magnitude[i - 1] - magnitude[i])))
-
-
 def stages23_run(folder, header, netlist, v_c1p, v_c1n):
     run = run_deck("stages23", (DECKS / "stages23.sp").read_text(), folder, header, netlist,
                    {"v_c1p": v_c1p, "v_c1n": v_c1n})
@@ -205,7 +193,8 @@ def stages23_run(folder, header, netlist, v_c1p, v_c1n):
     out_gain = np.interp(noise.scale.real, freq, np.abs(v3 / v1))
     return {"a2": abs(post.measure.value_at(freq, a2, SIGNAL_FREQUENCY)),
             "a3": abs(post.measure.value_at(freq, a3, SIGNAL_FREQUENCY)),
-            "f2": corner_of(freq, a2), "f3": corner_of(freq, a3),
+            "f2": post.measure.corner_3db(freq, a2, SIGNAL_FREQUENCY, "high"),
+            "f3": post.measure.corner_3db(freq, a3, SIGNAL_FREQUENCY, "high"),
             "rin2": 1.0 / admittance.real, "cin2": admittance.imag / omega,
             "s_stage2": (np.abs(noise["onoise_spectrum"]) / out_gain) ** 2,
             "noise_freq_stage2": noise.scale.real}
@@ -291,6 +280,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ModelRunError, ValueError) as error:
+    except (ModelRunError, post.measure.MeasureError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
