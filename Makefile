@@ -4,16 +4,16 @@ PYTHON ?= python3
 CONFIG = signoff/laumag.toml
 STAGE1 = signoff/lm_stage1.toml
 
-.PHONY: run test pytest signoff pending tables review review-noise review-dcmap review-iref review-servo-range review-trim layout crossings review-opcount review-psrr review-startup
+.PHONY: run test pytest signoff pending tables netlist review review-noise review-dcmap review-iref review-servo-range review-trim layout crossings review-opcount review-psrr review-startup
 
-run:
+run: netlist
 	signoff sim $(CONFIG) tran --corner tt
 
 # the pending list is printed even when the sign-off fails, and the exit
 # status is the sign-off's
 test:
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) layout
+	$(MAKE) netlist
 	status=0; signoff run $(STAGE1) || status=$$?; \
 	signoff run $(CONFIG) || status=$$?; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
@@ -21,7 +21,7 @@ test:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: netlist
 	signoff run $(STAGE1)
 	signoff run $(CONFIG)
 
@@ -35,6 +35,11 @@ tables:
 # drawn first stage, build/gds/lm_stage1.gds; its kit cells come from $PYTHON_EXE (KLayout)
 layout:
 	$(PYTHON) layout/lm_stage1/draw.py
+
+# the drawn first stage as the chain simulates it: Magic's extraction with selft=0 on each HBT,
+# build/extracted/lm_stage1_sim.spice
+netlist: layout
+	$(PYTHON) layout/lm_stage1/sim_netlist.py
 
 # design-review runs, written to doc/review/ (longer than CI)
 # crossings runs each block's shortest bench at the eight corners of review/crossings.toml

@@ -5,6 +5,9 @@
 * I_ptat * R2 is about 0.55 V. pve carries VE/rppd, pptat the PTAT current.
 * Kit MOS junction areas come from the kit subcircuit (as = 0 means computed
 * from ng).
+* Every npn13G2 has selft=0, the kit's switch for its self-heating network: no HBT here rises by more than
+* 0.1 K, and the network lets ngspice's Newton iterates reach negative absolute temperatures at -40 C
+* (doc/notes/selfheat_nan.md).
 
 .subckt lm_bias vcc gnd iref vbase ve pve nve nls pls pptat dump ibinj ibservo
 
@@ -18,15 +21,15 @@ XMnpi   pin iref gnd gnd sg13_hv_nmos w=25u l=10u ng=5  ; 10 uA feed for the del
 * delta-VBE cell, qa at 10 uA against eight units under R1
 XMpin   pin pin vcc vcc sg13_hv_pmos w=100u l=10u ng=10     ; 1 uA/sq; L = 10 um on the PTAT side for supply rejection
 XMpa    qa pin vcc vcc sg13_hv_pmos w=100u l=10u ng=10
-XQa     qa qa gnd gnd npn13G2 Nx=1
-XQb1    qb qa eb gnd npn13G2 Nx=1
-XQb2    qb qa eb gnd npn13G2 Nx=1
-XQb3    qb qa eb gnd npn13G2 Nx=1
-XQb4    qb qa eb gnd npn13G2 Nx=1
-XQb5    qb qa eb gnd npn13G2 Nx=1
-XQb6    qb qa eb gnd npn13G2 Nx=1
-XQb7    qb qa eb gnd npn13G2 Nx=1
-XQb8    qb qa eb gnd npn13G2 Nx=1
+XQa     qa qa gnd gnd npn13G2 Nx=1 selft=0
+XQb1    qb qa eb gnd npn13G2 Nx=1 selft=0
+XQb2    qb qa eb gnd npn13G2 Nx=1 selft=0
+XQb3    qb qa eb gnd npn13G2 Nx=1 selft=0
+XQb4    qb qa eb gnd npn13G2 Nx=1 selft=0
+XQb5    qb qa eb gnd npn13G2 Nx=1 selft=0
+XQb6    qb qa eb gnd npn13G2 Nx=1 selft=0
+XQb7    qb qa eb gnd npn13G2 Nx=1 selft=0
+XQb8    qb qa eb gnd npn13G2 Nx=1 selft=0
 XR1     eb gnd gnd rppd w=2u l=41u                          ; about 5.4 kohm, Vt ln8 at 10 uA
 XMcb    pptat vcas qb gnd sg13_hv_nmos w=10u l=1u           ; holds VCE of the eight units near 0.8 V
 
@@ -44,10 +47,10 @@ XMpa3   vbase pptat vcc vcc sg13_hv_pmos w=100u l=10u ng=10
 
 * bottom of the VE stack
 XR2     ve q3 gnd rppd w=2u l=159u                          ; about 20.7 kohm, sets the PTAT share of VE
-XQ3     q3 q3 gnd gnd npn13G2 Nx=10
+XQ3     q3 q3 gnd gnd npn13G2 Nx=10 selft=0
 
 * VE/rppd converter at the pair's density
-XQv     cv vbase ev gnd npn13G2 Nx=10
+XQv     cv vbase ev gnd npn13G2 Nx=10 selft=0
 XRcv    pve cv gnd rppd w=2u l=76u                          ; about 9.9 kohm, qv's VCE under 1.5 V through an impulse at ff MOS, 85 C, 3.63 V; VCB -0.4 V at ss MOS, -40 C, 2.97 V
 XRv     ev gnd gnd rppd w=2u l=320u                         ; about 41.7 kohm, 30 uA at VE
 XMpv    pve pve vcc vcc sg13_hv_pmos w=120u l=4u ng=12      ; pve master, 30 uA
@@ -73,7 +76,7 @@ XRpl    vcc spl gnd rppd w=2u l=115.4u                      ; 15 kohm, 0.15 V of
 XCpl    pls vcc cap_cmim w=40u l=40u
 
 * injector dump node, one VBE below vbase at 2 uA
-XQd     dd vbase dump gnd npn13G2 Nx=1
+XQd     dd vbase dump gnd npn13G2 Nx=1 selft=0
 XMdd    vcc vcc dd gnd sg13_hv_nmos w=10u l=1u              ; one VGS off the collector (VCE below 1.5 V at 3.63 V), wide enough to feed XQd when it catches dump at power-up
 XMnd    dump nve gnd gnd sg13_hv_nmos w=0.7u l=5u           ; about 2 uA
 

@@ -3,18 +3,21 @@
 * The tail resistor equals the load, so Ic2 * RL2 is half the emitter level and c2
 * moves by half of any supply change. The PTAT load current cancels the half VBE
 * drift of the pair; trim[3:0] adds 1.44 uA steps of VE/rppd current to both loads.
+* Every npn13G2 has selft=0, the kit's switch for its self-heating network: no HBT here rises by more than
+* 0.1 K, and the network lets ngspice's Newton iterates reach negative absolute temperatures at -40 C
+* (doc/notes/selfheat_nan.md).
 
 .subckt lm_stage2 vcc gnd c1p c1n c2p c2n pve pptat trim0 trim1 trim2 trim3
 
 * pair, 4 x Nx=10 a side at the stage-1 density
-XQa1    c2n c1p e2 gnd npn13G2 Nx=10
-XQa2    c2n c1p e2 gnd npn13G2 Nx=10
-XQa3    c2n c1p e2 gnd npn13G2 Nx=10
-XQa4    c2n c1p e2 gnd npn13G2 Nx=10
-XQb1    c2p c1n e2 gnd npn13G2 Nx=10
-XQb2    c2p c1n e2 gnd npn13G2 Nx=10
-XQb3    c2p c1n e2 gnd npn13G2 Nx=10
-XQb4    c2p c1n e2 gnd npn13G2 Nx=10
+XQa1    c2n c1p e2 gnd npn13G2 Nx=10 selft=0
+XQa2    c2n c1p e2 gnd npn13G2 Nx=10 selft=0
+XQa3    c2n c1p e2 gnd npn13G2 Nx=10 selft=0
+XQa4    c2n c1p e2 gnd npn13G2 Nx=10 selft=0
+XQb1    c2p c1n e2 gnd npn13G2 Nx=10 selft=0
+XQb2    c2p c1n e2 gnd npn13G2 Nx=10 selft=0
+XQb3    c2p c1n e2 gnd npn13G2 Nx=10 selft=0
+XQb4    c2p c1n e2 gnd npn13G2 Nx=10 selft=0
 
 * tail and loads, RT2 = RL2
 XRT2    e2 gnd gnd rppd w=2u l=57.9u          ; 7.5 kohm, 250 uA at 1.88 V
@@ -30,8 +33,8 @@ XCmp    c1n c2p cap_cmim w=100u l=100u        ; about 15 pF, upper corner near 4
 XCmn    c1p c2n cap_cmim w=100u l=100u
 
 * overload clamp across the loads, base-collector diodes as in lm_stage1
-XDc1    c2n c2p c2p gnd npn13G2 Nx=1
-XDc2    c2p c2n c2n gnd npn13G2 Nx=1
+XDc1    c2n c2p c2p gnd npn13G2 Nx=1 selft=0
+XDc2    c2p c2n c2n gnd npn13G2 Nx=1 selft=0
 
 * trim sources, binary weighted from pve, switched to the load or to ground
 XMt0p   t0p pve vcc vcc sg13_hv_pmos w=5.75u l=4u ng=1     ; 1.44 uA, 10.8 mV at the output

@@ -4,6 +4,9 @@
 * output lands on vcc/2 plus resistor-ratio offsets. Each follower collector
 * rides one PMOS source-gate drop above its own output, so its VCE stays near
 * 0.8 V through the whole swing and through clipping.
+* Every npn13G2 has selft=0, the kit's switch for its self-heating network: no HBT here rises by more than
+* 0.1 K, and the network lets ngspice's Newton iterates reach negative absolute temperatures at -40 C
+* (doc/notes/selfheat_nan.md).
 
 .subckt lm_stage3 vcc gnd c2p c2n outp outn pve nve nls pls
 
@@ -21,14 +24,14 @@ XMln    c2n pls sln vcc sg13_hv_pmos w=400u l=5u ng=40
 XRdn    vcc sln gnd rppd w=2u l=28.8u
 
 * pair, 4 x Nx=10 a side at 37 uA per device
-XQa1    c3n b3p e3p gnd npn13G2 Nx=10
-XQa2    c3n b3p e3p gnd npn13G2 Nx=10
-XQa3    c3n b3p e3p gnd npn13G2 Nx=10
-XQa4    c3n b3p e3p gnd npn13G2 Nx=10
-XQb1    c3p b3n e3n gnd npn13G2 Nx=10
-XQb2    c3p b3n e3n gnd npn13G2 Nx=10
-XQb3    c3p b3n e3n gnd npn13G2 Nx=10
-XQb4    c3p b3n e3n gnd npn13G2 Nx=10
+XQa1    c3n b3p e3p gnd npn13G2 Nx=10 selft=0
+XQa2    c3n b3p e3p gnd npn13G2 Nx=10 selft=0
+XQa3    c3n b3p e3p gnd npn13G2 Nx=10 selft=0
+XQa4    c3n b3p e3p gnd npn13G2 Nx=10 selft=0
+XQb1    c3p b3n e3n gnd npn13G2 Nx=10 selft=0
+XQb2    c3p b3n e3n gnd npn13G2 Nx=10 selft=0
+XQb3    c3p b3n e3n gnd npn13G2 Nx=10 selft=0
+XQb4    c3p b3n e3n gnd npn13G2 Nx=10 selft=0
 
 * degeneration, tail and loads
 XREp    e3p t3 gnd rppd w=10u l=3.2u          ; about 89 ohm, A3 about 38
@@ -42,18 +45,18 @@ XMpp    c3p pve vcc vcc sg13_hv_pmos w=266u l=4u ng=19   ; 66.5 uA, puts back th
 XMpn    c3n pve vcc vcc sg13_hv_pmos w=266u l=4u ng=19
 
 * overload clamp across the loads, base-collector diodes as in lm_stage1
-XDc1    c3n c3p c3p gnd npn13G2 Nx=1
-XDc2    c3p c3n c3n gnd npn13G2 Nx=1
+XDc1    c3n c3p c3p gnd npn13G2 Nx=1 selft=0
+XDc2    c3p c3n c3n gnd npn13G2 Nx=1 selft=0
 
 * emitter followers at the pair's density
-XQep1   kp   c3p outp gnd npn13G2 Nx=10
-XQep2   kp   c3p outp gnd npn13G2 Nx=10
-XQep3   kp   c3p outp gnd npn13G2 Nx=10
-XQep4   kp   c3p outp gnd npn13G2 Nx=10
-XQen1   kn   c3n outn gnd npn13G2 Nx=10
-XQen2   kn   c3n outn gnd npn13G2 Nx=10
-XQen3   kn   c3n outn gnd npn13G2 Nx=10
-XQen4   kn   c3n outn gnd npn13G2 Nx=10
+XQep1   kp   c3p outp gnd npn13G2 Nx=10 selft=0
+XQep2   kp   c3p outp gnd npn13G2 Nx=10 selft=0
+XQep3   kp   c3p outp gnd npn13G2 Nx=10 selft=0
+XQep4   kp   c3p outp gnd npn13G2 Nx=10 selft=0
+XQen1   kn   c3n outn gnd npn13G2 Nx=10 selft=0
+XQen2   kn   c3n outn gnd npn13G2 Nx=10 selft=0
+XQen3   kn   c3n outn gnd npn13G2 Nx=10 selft=0
+XQen4   kn   c3n outn gnd npn13G2 Nx=10 selft=0
 XMep    outp nve gnd gnd sg13_hv_nmos w=50u l=5u ng=10   ; 150 uA
 XMen    outn nve gnd gnd sg13_hv_nmos w=50u l=5u ng=10
 

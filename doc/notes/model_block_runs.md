@@ -37,3 +37,12 @@ What was tried:
 Since no restart helped and each failing start costs minutes of transient operating point, the bench runs each
 deck once and stops on the first that falls back to a transient operating point. It never takes a figure from
 such a run. The row model_zt stands in the pending list for the corners where a block deck fails.
+
+## Since selft=0
+
+Every HBT in the IP now has the kit's self-heating network switched off (`selfheat_nan.md`). The NaN message is
+gone. In the local sign-off run after the change (log `build/sh/full3.log`), the block decks ran at tt, fast_hot,
+hot_low and cold_high, where model_zt is 0.124, 0.141, 0.088 and 0.169 dB. At slow_cold the injector's deck
+(test high) still finds no operating point at code 0. Its gmin stepping meets NaN near 5.6e-9 S. Without lm_inj
+the same deck converges with no NaN, and with ideal resistors in place of the kit's it still fails
+(`build/nan/dm/mi`). This remains open.

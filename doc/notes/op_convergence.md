@@ -1,5 +1,8 @@
 # Operating points lost with the servo closed
 
+The NaN in the HBT model's self-heating, which most of the runs below report, is traced and removed in
+`selfheat_nan.md`; what remains open is described there.
+
 With the servo in the chain, about one fresh operating point in twenty failed: direct iteration, both gmin
 steppings, source stepping and the transient operating point all gave up, and ngspice blamed a bias HBT (Qa).
 It happened in mismatch samples of the trim and injector benches and at some offsets of the servo-range sweep.
