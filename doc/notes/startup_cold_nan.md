@@ -1,4 +1,4 @@
-# Power-up stops on a NaN at the cold, high-supply corners (open)
+# Power-up stops on a NaN at the cold, high-supply corners (mended in the transient)
 
 The startup bench (vcc, the reference and the pins ramp from 0 in 10 us with uic, 1.5 s at a 2 ms maximum step)
 stops with "Timestep too small" at fmos_cold_high (ff MOS, wcs passives and HBT, -40 C, 3.63 V) and in 14 of 20
@@ -52,3 +52,28 @@ sequence and not a cure. The lead's new XRcv (9.9 kohm) moved the sample stops a
 
 The diagnostic decks (all nodes written, fine step, `show` after the stop) are in build/powerup/d1, d2, s5 and
 s12. No fix has been found yet, so lm_bias is unchanged.
+
+## Fix
+
+The stops came where the solver took steps of about 1 ms: at the servo's release, and early in the ramp. The
+startup bench now has a pulse source on a node of its own, 1500 pulses of 20 us. The solver puts a time point at
+each pulse edge, so the first 30 ms run on steps of about 10 us or less. After the marks the 2 ms maximum step
+holds again, and the run to 1.5 s still takes minutes. The circuit is unchanged, and the ramps of vcc, the
+reference and the pins are as before. The check above had already shown the mechanism: a 20 us maximum step ran
+through the release at fmos_cold_high.
+
+The same change came with the kit's self-heating network off in every HBT (`selfheat_nan.md`). The earlier row
+"self-heating off on every HBT, sample 12" above missed the drawn stage's HBTs: its extracted netlist writes
+`npn13g2` in lower case. A rerun of that deck with all 156 HBTs off still stopped at 1.036 us
+(`build/nan/r/s156`), so the statement stands.
+
+| Run | Command | Result |
+|---|---|---|
+| nominal | `signoff sim signoff/laumag.toml startup --corner cold_high --samples 0 --out build/sh/su_ch` | reached, 0.018 ms |
+| review | `REVIEW_JOBS=8 make review-startup` (`doc/review/startup.txt`) | tt: 20 of 20 reach, 47 to 749 ms; cold_high: 19 of 20 reach, 33 to 675 ms |
+
+At cold_high, sample 3 gives no figure. Its reference operating point (the bench's `op`, before the transient)
+is not found, which is the fragility at -40 C that `selfheat_nan.md` describes. In the local sign-off run with the
+marks, the nominal startup bench at slow_cold failed the same way, in its reference operating point, while the
+bench had reached the operating point at slow_cold in the run before the marks. Both stay open in
+`signoff/pending`.
