@@ -63,26 +63,33 @@ each corner. The noise figures are from ngspice `.noise` with the loop as the so
 | Low -3 dB point | through 10 Mohm | below 50 Hz | 36.7 (tt 19.7) | cold_high | ac, stage 1 extracted |
 | High -3 dB point | through 10 Mohm | above 30 kHz | 278.5 kHz | hot_low | ac, stage 1 extracted |
 | Differential input resistance | 1 kHz | at most 100 ohm | 84.5 (tt 52.0) | hot_low | ac, stage 1 extracted |
-| Output common mode after trim | code chosen at each corner, 20 samples | within +-50 mV | -5.4 to +4.9 mV (98 of 100 samples ran, see below) | tt | trim transient, stage 1 extracted |
-| Injector full scale | code 63 against code 0, 20 samples | 598.5 to 661.5 nA | 622.6 to 637.4 nA (98 of 100 samples ran) | slow_cold, cold_high | inj transient, stage 1 extracted |
-| Injector bit 0 | 20 samples | 9.5 to 10.5 nA | 9.80 to 10.25 nA (98 of 100) | slow_cold, cold_high | inj transient, stage 1 extracted |
+| Output common mode after trim | code chosen at each corner, 20 samples | within +-50 mV | -5.4 to +4.9 mV (100 of 100 samples) | tt | trim transient, stage 1 extracted |
+| Injector full scale | code 63 against code 0, 20 samples | 598.5 to 661.5 nA | 622.6 to 637.4 nA (97 of 100 samples ran, see below) | slow_cold, cold_high | inj transient, stage 1 extracted |
+| Injector bit 0 | 20 samples | 9.5 to 10.5 nA | 9.80 to 10.25 nA (97 of 100) | slow_cold, cold_high | inj transient, stage 1 extracted |
 | Supply power | typical | at most 16 mW | 10.88 mW | tt | power bench, stage 1 extracted |
 | Largest VCE of any npn13G2 | clipped sine and 2 mA input impulse | at most 1.5 V | 1.366 V | slow_cold | vce transient, stage 1 extracted |
-| Largest VCE at the end trim codes | clipped sine | at most 1.5 V | 1.475 V (four corners; no operating point at fast_hot, see below) | cold_high | vcetrim transient, stage 1 extracted |
+| Largest VCE at the end trim codes | clipped sine | at most 1.5 V | 1.475 V | cold_high | vcetrim transient, stage 1 extracted |
 | First-stage emitter level | | at least 1.1 V | 1.211 V | cold_high | vce transient, stage 1 extracted |
 | Transimpedance in test mode | codes 16 and 48 at 1 kHz | at least 1.0 mV/nA | 1.327 (tt 1.771) | hot_low | tran, stage 1 extracted |
-| Servo phase margin | loop broken at the integrator | at least 60 deg | 89.3 deg | cold_high | servo ac, stage 1 extracted |
-| THD | 1 Vpp differential output, 1 kHz (stretch) | at most -50 dBc | -49.3 dBc, missed (tt -55.5) | hot_low | tran, stage 1 extracted |
+| Servo phase margin | loop broken at the integrator | at least 60 deg | 89.3 deg (four corners; no operating point at slow_cold) | cold_high | servo ac, stage 1 extracted |
+| THD | 1 Vpp differential output, 1 kHz (stretch) | at most -50 dBc | -49.2 dBc, missed (tt -55.4; fast_hot -49.9, missed) | hot_low | tran, stage 1 extracted |
 | Supply rejection | 1 kHz, nominal devices | at most 10 mV/V | 0.013 mV/V | cold_high | psrr ac, stage 1 extracted |
-| Power-up | vcc from 0 in 10 us, nominal devices | reaches the operating point | reached in 16 to 22 us | all | startup transient, stage 1 extracted |
-| Model against the chain | transimpedance at 1 kHz | at most 0.5 dB | 0.141 dB (three corners; no figure at slow_cold and cold_high, see below) | fast_hot | model from block runs |
+| Power-up | vcc from 0 in 10 us, nominal devices | reaches the operating point | reached in 16 to 22 us (four corners; no reference operating point at slow_cold) | all | startup transient, stage 1 extracted |
+| Model against the chain | transimpedance at 1 kHz | at most 0.5 dB | 0.169 dB (four corners; no figure at slow_cold, see below) | cold_high | model from block runs |
 
-Two rows are not fully signed off. At slow_cold and cold_high one or two mismatch samples of the trim and injector
-benches, the vcetrim bench at fast_hot and one block run of the model at slow_cold and at cold_high find no
-operating point: after a NaN from the HBT model's self-heating in one Newton step, ngspice's fallbacks start from
-that NaN and end in a transient operating point, which the benches refuse. These runs give no figure, and they are
-listed as open (`signoff/pending`, `doc/notes/op_convergence.md`, `doc/notes/model_block_runs.md`). The THD stretch
-row is missed at hot_low by 0.7 dB.
+Some rows are not fully signed off, because ngspice finds no operating point in a few runs at slow_cold. These
+are 3 of the 100 injector samples, the servo bench, the startup bench's reference operating point and the model's
+injector block run. In those runs the gmin stepping stalls and every later fallback meets a NaN. These runs give
+no figure, and they are listed as open (`signoff/pending`, `doc/notes/selfheat_nan.md`). The THD stretch row is
+missed at hot_low and fast_hot by less than 1 dB.
+
+**Simulating the IP.** Every npn13G2 in the IP's netlists, the drawn first stage's included, carries `selft=0`,
+the kit's switch for the HBT self-heating network. No HBT in the chain rises by more than 0.093 K in its
+operating point at any corner, with self-heating on. With the network on, ngspice's first Newton iterate gave
+NaN temperatures in every run, and at -40 C that lost operating points. A user who turns self-heating back on
+should expect the same. At slow_cold the operating point of the whole chain remains fragile. A `.nodeset` on the
+chain-level nets taken from a solution at the same corner made both failing runs that were tried converge
+(`doc/notes/selfheat_nan.md`).
 
 ## Transimpedance response
 
@@ -181,9 +188,9 @@ bench, `laumag/model_bench.py`). The block runs give the first stage's collector
 gains and corners of stages 2 and 3 and stage 2's input resistance and Miller capacitance, the servo's attenuator
 ratio, integrator constant and transconductance, the noise spectra of RE, RL1, the pair's base and the servo, and
 the injector's feed current and ladder shares. The model then agrees with the chain's ac bench at 1 kHz within
-0.124 dB at tt, 0.141 dB at fast_hot and 0.088 dB at hot_low. Its servo corner reads 10 to 14% low against the
+0.124 dB at tt, 0.141 dB at fast_hot, 0.088 dB at hot_low and 0.169 dB at cold_high. Its servo corner reads 10 to 14% low against the
 chain's -3 dB point (17.7 against 19.7 Hz at tt), and its input-referred noise at 200 Hz is 9.9 pA/rtHz at tt
-against 10.1 from `.noise` of the chain. At slow_cold and cold_high one block run finds no operating point, and the
+against 10.1 from `.noise` of the chain. At slow_cold the injector's block run finds no operating point, and the
 model gives no figure there. The model leaves out the stage-2 pair's base current noise.
 
 ## Drawn first stage
