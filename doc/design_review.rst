@@ -135,7 +135,24 @@ Review of the plan
        one transient (``doc/notes/op_convergence.md``). This round: pivtol = 1e-15 for the cold corners
        (``doc/notes/cold_factor_time.md``) and a hold switch on the injector's T-switch centre.
      - ``make review-opcount`` over the whole sign-off's sampled runs (``doc/review/opcount.txt``). Still open:
-       4 of 20 trim samples at slow_cold find no operating point (pending ``out_cm``).
+       a few runs at slow_cold find no operating point (pending ``inj_*``, ``servo_pm``, ``startup``,
+       ``model_zt``).
+   * - own
+     - The kit's HBT self-heating network gave NaN temperatures in the first Newton iterate of every run, and
+       at -40 C the fallbacks after it failed on NaN (trim, injector, vcetrim and model runs).
+     - serious
+     - ``selft=0`` on every npn13G2, the drawn stage's extracted netlist included (``make netlist``); the largest
+       self-heating rise in the chain is 0.093 K (``doc/notes/selfheat_nan.md``).
+     - Reruns of the five failing decks with all HBTs off: all ran. Local ``signoff run --release``: no run
+       prints the NaN message, all 100 trim samples and the vcetrim bench at every corner run. Still open:
+       the stalled gmin path at slow_cold that the same note describes.
+   * - own
+     - Power-up at cold_high stopped in 14 of 20 mismatch samples, on a failed Newton step while the solver
+       took 1 ms steps at the servo's release.
+     - serious
+     - Time-step marks in the startup bench through the first 30 ms (``doc/notes/startup_cold_nan.md``).
+     - ``make review-startup``: 19 of 20 samples at cold_high reach the operating point in 33 to 675 ms; the
+       twentieth finds no reference operating point.
 
 Review of the first cut
 -----------------------

@@ -47,29 +47,36 @@ corner. The worst corner is named. `doc/datasheet.md` gives the same figures wit
 | f_low | at most 50 Hz | 36.7 (tt 19.7) | cold_high | stage 1 extracted |
 | f_high | at least 30 kHz | 278.5 | hot_low | stage 1 extracted |
 | rin_1k | at most 100 ohm | 84.5 (tt 52.0) | hot_low | stage 1 extracted |
-| out_cm after trim | within +-50 mV | -5.4 to +4.9 mV over 98 samples; 2 of 100 find no operating point, listed open | all, 20 samples | stage 1 extracted |
-| inj_fs | 598.5 to 661.5 nA | 622.6 to 637.4 over 98 samples; 2 of 100 at slow_cold find no operating point, listed open | slow_cold, cold_high | stage 1 extracted |
+| out_cm after trim | within +-50 mV | -5.4 to +4.9 mV over 100 samples | all, 20 samples | stage 1 extracted |
+| inj_fs | 598.5 to 661.5 nA | 622.6 to 637.4 over 97 samples; 3 of 100 at slow_cold find no operating point, listed open | slow_cold, cold_high | stage 1 extracted |
 | power | at most 16 mW | 10.88 | tt | stage 1 extracted |
 | vce_max | at most 1.5 V | 1.366 | slow_cold | stage 1 extracted |
 | ve1_min | at least 1.1 V | 1.211 | cold_high | stage 1 extracted |
 | func_tt, func (zt_tran) | at least 1.0 mV/nA | 1.771 at tt, 1.327 worst | hot_low | stage 1 extracted |
-| servo_pm | at least 60 deg | 89.3 | cold_high | stage 1 extracted |
-| thd (stretch) | at most -50 dBc | -49.3, missed (tt -55.5) | hot_low | stage 1 extracted |
-| model_zt | at most 0.5 dB | 0.141 at three corners; no figure at slow_cold and cold_high, listed open | fast_hot | model from block runs against the chain |
-| inj_bit0 to inj_bit5 (project rows) | 10 nA x 2^n within 5% | bit 0: 9.80 to 10.25 nA over 98 samples | slow_cold, cold_high | stage 1 extracted |
-| vce_trim (project row) | at most 1.5 V | 1.475 at four corners; no operating point at fast_hot, listed open | cold_high | stage 1 extracted |
+| servo_pm | at least 60 deg | 89.3 at four corners; no operating point at slow_cold, listed open | cold_high | stage 1 extracted |
+| thd (stretch) | at most -50 dBc | -49.2 at hot_low and -49.9 at fast_hot, missed (tt -55.4) | hot_low | stage 1 extracted |
+| model_zt | at most 0.5 dB | 0.169 at four corners; no figure at slow_cold, listed open | cold_high | model from block runs against the chain |
+| model_f_low_tt (project row) | at most 50 Hz | 17.7 (chain's f_low 19.7) | tt | model from block runs |
+| inj_bit0 to inj_bit5 (project rows) | 10 nA x 2^n within 5% | bit 0: 9.80 to 10.25 nA over 97 samples | slow_cold, cold_high | stage 1 extracted |
+| vce_trim (project row) | at most 1.5 V | 1.475 | cold_high | stage 1 extracted |
 | psrr_1k (project row) | at most 10 mV/V | 0.013 (nominal devices) | cold_high | stage 1 extracted |
-| startup, startup_tt (project rows) | reached | reached at every corner, 16 to 22 us | all | stage 1 extracted |
+| startup, startup_tt (project rows) | reached | reached at four corners, 16 to 18 us; no reference operating point at slow_cold, listed open | all | stage 1 extracted |
 | stage1_rin (`signoff/lm_stage1.toml`) | at most 100 ohm | 84.3 | hot_low | extracted |
 
 The drawn first stage passes its own sign-off (`signoff run signoff/lm_stage1.toml --release`, SIGNOFF PASS): zero
-DRC errors, an LVS match, its block row, and the planted layout fault caught by LVS. The chain's release check ends
-in SIGNOFF FAIL, because rows stand open: at single corners and samples ngspice finds no operating point after a
-NaN from the HBT model's self-heating (`doc/notes/op_convergence.md`, `doc/notes/model_block_runs.md`). The same
+DRC errors, an LVS match, its block row, and the planted layout fault caught by LVS. The chain's sign-off plants two circuit faults in copies of the
+project: the servo outputs crossed at the top level (caught by startup_tt) and a slipped decimal on the servo
+attenuator's middle resistor (caught by the model's servo corner, model_f_low_tt). The chain's release check ends
+in SIGNOFF FAIL, because rows stand open: in a few runs at slow_cold ngspice finds no operating point, because its
+gmin stepping stalls and every later fallback meets a NaN (`doc/notes/selfheat_nan.md`). Every HBT in the IP has
+the kit's self-heating network switched off (`selft=0`), which removed the NaN that the self-heating gave in the
+first Newton iterate; the drawn first stage is simulated from Magic's extraction with the same switch
+(`make netlist`). The same
 run without `--release`, as CI runs it, ends in SIGNOFF OPEN while those rows stand in `signoff/pending`, which CI
 prints. Under mismatch the supply rejection is far worse than the nominal row shows (1.4 to 84 mV/V over 20
-samples at tt, `make review-psrr`), and a power-up that has to null a mismatch offset takes 47 to 748 ms at tt,
-while at cold_high 14 of 20 mismatch samples stop on a time step (`doc/notes/startup_cold_nan.md`). Both are listed
+samples at tt, `make review-psrr`), and a power-up that has to null a mismatch offset takes 47 to 749 ms at tt and
+33 to 675 ms at cold_high, where one of 20 samples finds no reference operating point (`doc/review/startup.txt`).
+Both are listed
 as open. The design review record is in `doc/design_review.rst`, and design failures met on the way are in
 `doc/notes/`.
 
@@ -91,7 +98,9 @@ on 8 cores.
 `python3 doc/plots.py` redraws the datasheet's plots from the last whole sign-off run in `build/signoff/laumag` and the drawn GDS (it needs matplotlib, which CI does not install). `doc/review/release.txt` holds the last release check.
 
 `make layout` draws the first stage into `build/gds/lm_stage1.gds`. It takes the kit from `$PDK_ROOT` and
-KLayout's Python from `$PYTHON_EXE`, and stops with a message when either is unset. Other targets: `make tables`
+KLayout's Python from `$PYTHON_EXE`, and stops with a message when either is unset. `make netlist` (which `make run`
+and `make test` call) then writes `build/extracted/lm_stage1_sim.spice`, Magic's extraction with `selft=0` on each
+HBT, which the chain simulates. Other targets: `make tables`
 regenerates the sizing tables in `sizing/tables/`, `make review` writes the design-review runs to `doc/review/`
 (noise contributions, DC map of every HBT, iref at +-3%, servo range), and `make crossings`, `make review-psrr`,
 `make review-startup` and `make review-opcount` write the crossings beyond the sign-off corners, the supply

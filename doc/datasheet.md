@@ -74,7 +74,7 @@ each corner. The noise figures are from ngspice `.noise` with the loop as the so
 | Servo phase margin | loop broken at the integrator | at least 60 deg | 89.3 deg (four corners; no operating point at slow_cold) | cold_high | servo ac, stage 1 extracted |
 | THD | 1 Vpp differential output, 1 kHz (stretch) | at most -50 dBc | -49.2 dBc, missed (tt -55.4; fast_hot -49.9, missed) | hot_low | tran, stage 1 extracted |
 | Supply rejection | 1 kHz, nominal devices | at most 10 mV/V | 0.013 mV/V | cold_high | psrr ac, stage 1 extracted |
-| Power-up | vcc from 0 in 10 us, nominal devices | reaches the operating point | reached in 16 to 22 us (four corners; no reference operating point at slow_cold) | all | startup transient, stage 1 extracted |
+| Power-up | vcc from 0 in 10 us, nominal devices | reaches the operating point | reached in 16 to 18 us (four corners; no reference operating point at slow_cold) | all | startup transient, stage 1 extracted |
 | Model against the chain | transimpedance at 1 kHz | at most 0.5 dB | 0.169 dB (four corners; no figure at slow_cold, see below) | cold_high | model from block runs |
 
 Some rows are not fully signed off, because ngspice finds no operating point in a few runs at slow_cold. These
@@ -168,11 +168,12 @@ stage 2's resistive tail, which turns vcc ripple into a common-mode current that
 differential. This is listed as open.
 
 At power-up (the startup bench: vcc, the reference and the pins ramp from zero in 10 us, with the loop across the
-input, test low and trim at code 8) the chain reaches its operating point at every corner with nominal devices,
-within 16 to 22 us. Under mismatch the servo first has to null the offset that the loop's DC short leaves across
-the input pair, and the outputs settle within 10 mV of their operating point in 47 to 748 ms over 20 samples at tt
-(`doc/review/startup.txt`). At cold_high 14 of 20 mismatch runs stop on a simulator time step before they finish,
-so the power-up time there is not known from simulation (listed as open).
+input, test low and trim at code 8) the chain reaches its operating point with nominal devices within 16 to 18 us
+at tt, fast_hot, hot_low and cold_high. At slow_cold the bench's reference operating point is not found, so that
+corner gives no figure (listed as open). Under mismatch the servo first has to null the offset that the loop's DC
+short leaves across the input pair. The outputs then settle within 10 mV of their operating point in 47 to 749 ms
+over 20 samples at tt, and in 33 to 675 ms over 19 of 20 samples at cold_high (`doc/review/startup.txt`). The
+twentieth cold_high sample gives no figure, because its reference operating point is not found.
 
 No npn13G2 sees more than 1.366 V collector-emitter at any corner, through a clipped 1 kHz sine at the output and
 a 2 mA, 100 us current impulse into the input (the vce bench), nor 1.475 V at the end trim codes (vcetrim). Every
