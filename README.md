@@ -92,7 +92,7 @@ injector steps between codes 16 and 48 at 1 kHz. The project needs `signoff`, th
 ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, and KLayout's Python (`$PYTHON_EXE`) for the layout.
 Only a last line of SIGNOFF PASS from `signoff run` is signed off; while rows or parts stand in `signoff/pending`
 the chain's sign-off ends in SIGNOFF OPEN. `.ci/run` installs the Python packages (numpy, pytest, gdstk), checks
-that ngspice, signoff, the kit and KLayout's Python are there, and runs `make test`; the last CI run (2026-12-23, clean clone, empty HOME) took 19 min
+that ngspice, signoff, the kit and KLayout's Python are there, and runs `make test`; the last CI run (2026-12-23, clean clone, empty HOME) took 25 min
 on 8 cores.
 
 `python3 doc/plots.py` redraws the datasheet's plots from the last whole sign-off run in `build/signoff/laumag` and the drawn GDS (it needs matplotlib, which CI does not install). `doc/review/release.txt` holds the last release check.
