@@ -24,13 +24,13 @@ Rc3     code3 0 1k
 Rc4     code4 0 1k
 Rc5     code5 0 1k
 
-* next stage's input
 * time-step marks: 1500 pulses of 20 us on a node of their own, so the first 30 ms (the ramp and the
 * servo's release near 9 ms) run on steps of at most about 10 us; after them the 2 ms maximum step applies.
 * On 1 ms steps at the release one failed Newton step stopped the run at cold_high.
 Vmark   mark 0 pulse(0 1m 0 1u 1u 9u 20u 1500)
 Rmark   mark 0 1k
 
+* next stage's input
 Cloadp  outp 0 10p
 Cloadn  outn 0 10p
 Rload   outp outn 20k
