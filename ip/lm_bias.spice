@@ -80,6 +80,12 @@ XQd     dd vbase dump gnd npn13G2 Nx=1 selft=0
 XMdd    vcc vcc dd gnd sg13_hv_nmos w=10u l=1u              ; one VGS off the collector (VCE below 1.5 V at 3.63 V), wide enough to feed XQd when it catches dump at power-up
 XMnd    dump nve gnd gnd sg13_hv_nmos w=0.7u l=5u           ; about 2 uA
 
+* vcg start-up
+* The stage-1 cascode-gate line has no feed of its own until vbase is up, and while it is low the pair
+* saturates and holds vbase, pve and vcg down. This device feeds ve from pve until ve nears its level,
+* then carries under 10 nA.
+XMsu    pve vcas ve gnd sg13_hv_nmos w=1u l=4u
+
 * wire estimates
 Cw_vbase vbase gnd 200f
 Cw_ve    ve gnd 100f

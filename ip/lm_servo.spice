@@ -9,7 +9,7 @@
 * L = 6 um on the diode and tail because the diode's flicker reaches the tail eleven times over.
 XMic    pbias nc ibias gnd sg13_hv_nmos w=40u l=4u ng=4 as=40u*0.29u ad=40u*0.29u ps=2*(40u+0.29u) pd=2*(40u+0.29u)   ; 10 uA
 XMncf   nc pbias vcc vcc sg13_hv_pmos w=24u l=6u ng=2 as=24u*0.29u ad=24u*0.29u ps=2*(24u+0.29u) pd=2*(24u+0.29u)     ; 1 uA
-XMnsu   nc gnd vcc vcc sg13_hv_pmos w=1u l=200u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)               ; start-up pull-up, about 0.2 uA
+XMnsu   nc gnd vcc vcc sg13_hv_pmos w=1u l=20u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)                ; start-up pull-up, holds nc up while gmin loads the loop
 XMnc1   nc nc nc1 gnd sg13_hv_nmos w=10u l=10u as=10u*0.29u ad=10u*0.29u ps=2*(10u+0.29u) pd=2*(10u+0.29u)
 XMnc2   nc1 nc1 gnd gnd sg13_hv_nmos w=10u l=10u as=10u*0.29u ad=10u*0.29u ps=2*(10u+0.29u) pd=2*(10u+0.29u)
 XMbias  pbias pbias vcc vcc sg13_hv_pmos w=240u l=6u ng=24 as=240u*0.29u ad=240u*0.29u ps=2*(240u+0.29u) pd=2*(240u+0.29u)       ; 10 uA, W/L 40 for a low tail vdsat
