@@ -260,6 +260,14 @@ ROW_BOTTOM = 216.0                  # origin of the lowest dummy row
 SEGMENT_PITCH = 10.18               # rsil segments 10 um wide, 0.18 um apart
 RPPD_PITCH = 2.3                    # rppd segments 2 um wide; their pSD, SalBlock and EXTBlock merge
 RX_X, RY_X = 207.0, 220.0
+
+# RE and RL segments from the left. The last group is mirrored, so that the two sides have the same links (four
+# or two jumpers across three pitches, one across two, and as many Metal1 bridges as jumpers across three) and
+# their terminals sit at mirrored places, while both keep their centroid in the middle.
+RE_ORDER = "pnnp pnnp pnnp pnnp nppn"
+RL_ORDER = "pnnp pnnp nppn"
+LINK_TRACKS = [(0.6, 1.25), (1.5, 2.15)]   # Metal2 jumper tracks, um beyond a segment's end
+GROUND_STRAP = (181.5, 184.5)              # Metal2 over the substrate tap, above RE
 EMITTER = {"p": "inp", "n": "inn"}
 COLLECTOR = {"p": "q1cp", "n": "q1cn"}
 
@@ -387,31 +395,55 @@ def channels(rows):
                 vias("M2", trunk[0], bottom, trunk[1], top, aligned=True)
 
 
-def interleaved(name, x0, y0, length, count, first_link_top):
-    """Segments of two resistors in the order p n n p p n n p ..., each side joined in series by hand.
+def interleaved(name, x0, y0, length, order, terminals):
+    """Segments of two resistors in the order given (p and n, left to right), each side joined in series by hand.
 
-    Neighbouring segments of one side are bridged on Metal1 beside their heads, the others by Metal2 jumpers.
-    Returns each side's segment indices; its first and last segments hold its terminals.
+    A side's first link lies at the end away from `terminals`, and its links then alternate between the ends.
+    Neighbouring segments of one side are bridged on Metal1 beside their heads, the others are joined by Metal2
+    jumpers. Returns each side's segment indices, whose first and last hold its terminals, and the inner track of
+    each end.
     """
-    sides = {"p": [i for i in range(count) if i % 4 in (0, 3)], "n": [i for i in range(count) if i % 4 in (1, 2)]}
-    ends = {"top": (y0 + length + 0.07, y0 + length + 1.25), "bottom": (y0 - 1.25, y0 - 0.07)}
-    bands = {"top": (y0 + length + 0.6, y0 + length + 1.25), "bottom": (y0 - 1.25, y0 - 0.6)}
-    for index in range(count):
-        x = x0 + index * SEGMENT_PITCH
+    order = order.replace(" ", "")
+    sides = {side: [i for i, kind in enumerate(order) if kind == side] for side in "pn"}
+    ends = {"top": (y0 + length, 1), "bottom": (y0, -1)}
+    pads = {end: sorted((edge + 0.07 * sign, edge + 2.15 * sign)) for end, (edge, sign) in ends.items()}
+    tracks = {end: [tuple(sorted((edge + low * sign, edge + high * sign))) for low, high in LINK_TRACKS]
+              for end, (edge, sign) in ends.items()}
+    for index in range(len(order)):
+        x = segment_x(x0, index)
         Placed(name, x, y0)
-        for low, high in ends.values():
+        for low, high in pads.values():
             rect("M1", x + 0.02, low, x + 9.98, high)
+
+    # A jumper takes the inner track of its end unless another jumper already spans one of its heads there. Every
+    # head has the same pad over both tracks, so a jumper's resistance depends only on the pitches it spans.
+    far = "bottom" if terminals == "top" else "top"
+    heads = {side: (segments[0], segments[-1]) for side, segments in sides.items()}
+    taken = {end: [[] for _ in LINK_TRACKS] for end in ends}
     for segments in sides.values():
         for link, (first, second) in enumerate(zip(segments, segments[1:])):
-            end = "top" if (link % 2 == 0) == first_link_top else "bottom"
-            left, right = x0 + first * SEGMENT_PITCH, x0 + second * SEGMENT_PITCH
+            end = far if link % 2 == 0 else terminals
+            left, right = segment_x(x0, first), segment_x(x0, second)
             if second == first + 1:
-                rect("M1", left + 9.9, ends[end][0], right + 0.1, ends[end][1])
-            else:
-                rect("M2", left + 0.5, bands[end][0], right + 9.5, bands[end][1])
-                vias("M1", left + 0.5, bands[end][0], left + 9.5, bands[end][1], sparse=2)
-                vias("M1", right + 0.5, bands[end][0], right + 9.5, bands[end][1], sparse=2)
-    return sides, bands
+                rect("M1", left + 9.9, pads[end][0], right + 0.1, pads[end][1])
+                continue
+            if end == terminals and any(first < head < second for pair in heads.values() for head in pair):
+                sys.exit(f"{name}: the jumper from segment {first} to {second} crosses a terminal")
+            free = [track for track, spans in enumerate(taken[end])
+                    if all(second < start or first > stop for start, stop in spans)]
+            if not free:
+                sys.exit(f"{name}: no free track for the jumper from segment {first} to {second}")
+            taken[end][free[0]].append((first, second))
+            low, high = tracks[end][free[0]]
+            rect("M2", left + 0.5, low, right + 9.5, high)
+            vias("M1", left + 0.5, low, left + 9.5, high, sparse=2)
+            vias("M1", right + 0.5, low, right + 9.5, high, sparse=2)
+
+    # the two sides must have the same links, counted by the pitches they span
+    spans = {side: sorted(b - a for a, b in zip(segments, segments[1:])) for side, segments in sides.items()}
+    if spans["p"] != spans["n"]:
+        sys.exit(f"{name}: the sides' links differ, p spans {spans['p']} and n spans {spans['n']} pitches")
+    return sides, {end: options[0] for end, options in tracks.items()}
 
 
 def segment_x(x0, index):
@@ -421,21 +453,22 @@ def segment_x(x0, index):
 def emitter_resistors():
     """RE, 10 segments of 178.6 um a side; both terminals of each side at the top, next to the inputs."""
     x0 = CENTRE_X - (19 * SEGMENT_PITCH + 10) / 2
-    sides, bands = interleaved("pr_rsil_re", x0, 0.0, 178.6, 20, first_link_top=False)
+    sides, bands = interleaved("pr_rsil_re", x0, 0.0, 178.6, RE_ORDER, terminals="top")
     band = bands["top"]
     p_input, p_ground = sides["p"][0], sides["p"][-1]
     n_ground, n_input = sides["n"][0], sides["n"][-1]
 
-    # ground strap over a substrate tap
-    left, right = segment_x(x0, n_ground), segment_x(x0, p_ground) + 10
-    rect("M2", left, 180.5, 259.0, 181.5)
-    ptap(left + 0.5, 180.65, right - 0.5, 181.35)
-    vias("M1", left + 0.5, 180.65, right - 0.5, 181.35, sparse=4)
+    # ground strap over a substrate tap; the two ground ends mirror each other about the gnd label
+    low, high = GROUND_STRAP
+    left, right = x0, segment_x(x0, len(RE_ORDER.replace(" ", "")) - 1) + 10
+    rect("M2", left, low, 259.0, high)
+    ptap(left + 0.5, low + 0.15, right - 0.5, low + 0.85)
+    vias("M1", left + 0.5, low + 0.15, right - 0.5, low + 0.85, sparse=4)
     for index in (n_ground, p_ground):
         x = segment_x(x0, index)
-        rect("M2", x + 3, band[0], x + 7, 181.5)
+        rect("M2", x + 3, band[0], x + 7, high)
         vias("M1", x + 3, band[0], x + 7, band[1])
-    label("M2", "gnd", left + 20, 181.0)
+    label("M2", "gnd", CENTRE_X, (low + high) / 2)
 
     # input ends up to the TopMetal1 plates
     for index in (p_input, n_input):
@@ -451,15 +484,16 @@ def emitter_resistors():
 def load_resistors(y0, c1_line):
     """RL, 6 segments of 178.5 um a side; terminals at the bottom: vcc on a Metal3 line, c1 down to its line."""
     x0 = CENTRE_X - (11 * SEGMENT_PITCH + 10) / 2
-    sides, bands = interleaved("pr_rsil_rl", x0, y0, 178.5, 12, first_link_top=True)
+    sides, bands = interleaved("pr_rsil_rl", x0, y0, 178.5, RL_ORDER, terminals="bottom")
     band = bands["bottom"]
-    rect("M3", -45.0, y0 - 3.2, 215.0, y0 - 2.2)
-    label("M3", "vcc", -40.0, y0 - 2.7)
+    # the two vcc ends mirror each other about the vcc label
+    rect("M3", -45.0, y0 - 5.2, 215.0, y0 - 2.2)
+    label("M3", "vcc", CENTRE_X, y0 - 3.7)
     for index in (sides["p"][-1], sides["n"][0]):
         x = segment_x(x0, index)
-        rect("M2", x + 3, y0 - 3.2, x + 7, band[1])
+        rect("M2", x + 3, y0 - 5.2, x + 7, band[1])
         vias("M1", x + 3, band[0], x + 7, band[1])
-        vias("M2", x + 3, y0 - 3.2, x + 7, y0 - 2.2)
+        vias("M2", x + 3, y0 - 5.2, x + 7, y0 - 2.2)
     for index in (sides["p"][0], sides["n"][-1]):
         x = segment_x(x0, index)
         rect("M2", x + 3, c1_line[0], x + 7, band[1])
@@ -674,8 +708,8 @@ def bias(array_top, load_bottom, vcg_line):
     vias("M1", x + 0.2, y - 1.6, x + 1.5, y - 1.0)
     rect("M2", x + 0.2, gnd_line[0], 259.0, gnd_line[1])
     vias("M2", 257.0, gnd_line[0], 259.0, gnd_line[1])
-    rect("M3", 257.0, 180.5, 259.0, load_bottom + 130.0)
-    vias("M2", 257.0, 180.5, 259.0, 181.5)
+    rect("M3", 257.0, GROUND_STRAP[0], 259.0, load_bottom + 130.0)
+    vias("M2", 257.0, GROUND_STRAP[0], 259.0, GROUND_STRAP[1])
 
 
 def trunks(rows):

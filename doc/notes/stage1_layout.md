@@ -15,10 +15,10 @@ Every dummy has collector, base and emitter shorted and tied to gnd, and LVS dro
 
 | Region | Contents |
 | --- | --- |
-| below the pair | RE, 20 rsil segments of 178.6 um (10 a side) in the order p n n p, both ends of each side at the top |
+| below the pair | RE, 20 rsil segments of 178.6 um (10 a side) in the order `pnnp pnnp pnnp pnnp nppn`, both ends of each side at the top |
 | between RE and the pair | TopMetal1/TopMetal2 input plates, XDi1 and XDi2 in the gap between them, XDqp and XDqn at the row ends, XMip and XMin in one well |
 | beside the pair | the cascodes XMcp and XMcn, each in its own NWell ring over nBuLay |
-| above the pair | XDc1 and XDc2, then RL as 12 segments of 178.5 um (6 a side) in the same order |
+| above the pair | XDc1 and XDc2, then RL as 12 segments of 178.5 um (6 a side) in the order `pnnp pnnp nppn` |
 | right of RL | XMpm, XMcr in its own box, XRx, XRy, XQy, XMyd and XCcg |
 
 Facing rows share their Metal2 buses, so collectors and bases run along the rows to Metal3 trunks at the ends
@@ -28,6 +28,36 @@ to their input plate. RE segments that are neighbours on one side are bridged on
 the others are joined by Metal2 jumpers, because one rsil PCell with serial segments cannot be interleaved with
 another. The isolation rings of the cascodes are tied to their drains (c1p, c1n), as in the cascode test cell.
 XMcr has its body on yx and so needs a box as well.
+
+## Matched resistor links
+
+Extraction is capacitance only, so the links between resistor segments never reach a simulation, and they must
+match by construction. In the plain `pnnp` order a side of 10 segments has 9 links, and the p side got one more
+Metal2 jumper than the n side (5 against 4 in RE, 3 against 2 in RL). A jumper across three pitches is about
+5.5 ohm (some 42 squares of Metal2 and two rows of ten Via1), so RE's p side was 4.9 ohm (0.39 %) and RL's about
+0.65 % high.
+
+The last group of four segments is now mirrored (`nppn`). Each side then has the same links, counted by the
+pitches they span, and `draw.py` stops if they differ.
+
+| Resistor | Jumpers over 3 pitches | Jumpers over 2 pitches | Metal1 bridges | Links a side |
+| --- | --- | --- | --- | --- |
+| RE | 4 | 1 | 4 | 9 |
+| RL | 2 | 1 | 2 | 5 |
+
+Every jumper is 0.65 um of Metal2 with a row of ten Via1 on each head, and every head carries the same Metal1 pad.
+The two jumpers over two pitches overlap at the same end, so one of them (the n side's in both resistors) runs on
+a second track 0.9 um further out. Its via rows sit 0.9 um further along the 10 um wide pad, which adds about
+20 mohm (16 ppm of RE, 27 ppm of RL). Both centroids stay in the middle of the array (segment 9.5 of RE, 5.5 of
+RL), and no more than two segments of one side stand together.
+
+The ends also sit at mirrored places now. RE's ground ends (segments 1 and 18) mirror each other about the gnd
+label at the centre of the ground strap, and RL's vcc ends (segments 1 and 10) about the vcc label on its Metal3
+line. Before, both ground ends hung on a 1 um strap with the label near the n end, 15 and 168 um away, which is
+1.3 and 14.8 ohm of Metal2, and the vcc ends were 103 and 205 um (9.1 and 18.1 ohm) from their label. The strap
+is now 3 um wide (Metal2, y 181.5 to 184.5) and the vcc line 3 um wide (Metal3), so each ground end is 2.5 ohm
+and each vcc end 1.3 ohm from its label at typical sheet. These figures assume that the supplies reach the cell at
+the labels. The inputs are mirrored too (segments 0 and 19 below the two plates).
 
 ## Input wiring resistance
 
@@ -42,7 +72,7 @@ Magic's typical and high-end values, the latter raised by 0.35 %/K to 85 C.
 | inn | 58 mohm | 112 mohm | 300 mohm |
 
 Extraction is capacitance only, so these resistances must be added as resistors at inp and inn in the deck above
-the drawn cell.
+the drawn cell. The mirrored resistor links and the wider ground strap leave these figures as they were.
 
 ## Results
 
@@ -51,11 +81,14 @@ lm_stage2 around the extracted stage (`signoff run signoff/lm_stage1.toml`).
 
 | Corner | rin_1k (ohm) |
 | --- | --- |
-| tt | 51.8 |
-| slow_cold | 36.8 |
-| fast_hot | 62.7 |
-| hot_low | 84.3 |
-| cold_high | 28.7 |
+| tt | 51.78 |
+| slow_cold | 36.82 |
+| fast_hot | 62.63 |
+| hot_low | 84.25 |
+| cold_high | 28.68 |
+
+These are from the mirrored links (`signoff run signoff/lm_stage1.toml` and the same with `--release`, both
+SIGNOFF PASS, zero DRC errors, 86 devices and 14 ports matched, the planted fault caught by LVS).
 
 The whole chain was also run at hot_low with the extracted stage 1 and then with the schematic, through a copy of
 `signoff/laumag.toml` with the layout key (`signoff sim build/layout/laumag_layout.toml ac|noise --corner
@@ -74,6 +107,43 @@ resistance of rzspec / w (0.45 ohm at 10 um) at both ends of each instance. The 
 6 in RL where the schematic has one instance, which lowers the pair current and raises rin_1k and zt_1k by about
 0.5 %. Writing RE and RL as series segments in the schematic would remove the difference, and LVS would still
 match because it merges series resistors.
+
+## Resistor bodies in the simulated netlist
+
+Magic extracts each resistor segment's body as a node of its own, with its capacitance to the substrate, to its
+neighbours and to the wires above it, and ties it off through `Rfloat ... 1e15`. In Magic's netlist these 46 nodes
+(20 of RE, 12 of RL, 14 of XRx and XRy) hold 5.86 pF, 5.36 pF of it to gnd (6.29 pF if each body-to-body
+capacitor is counted at both bodies), and none of it loads a signal node. `sim_netlist.py` moves it onto the ends
+of each resistor chain in the simulated copy, `build/extracted/lm_stage1_sim.spice`. The LVS and
+`signoff/lm_stage1.toml` keep Magic's netlist unchanged.
+
+A body is matched to its resistor by its couplings. Apart from the substrate, a body couples most strongly to its
+own two heads, and next to the heads of its neighbours 0.18 um away. A resistor with one end on gnd has one such
+head. Where a link puts two resistors' heads on one net, a body fits both, and bodies that fit one resistor take
+theirs first. On this layout, and on the one before the links were mirrored, every body found exactly the
+resistor that Magic's own device records give it. The chains are then followed from their ends through nets that
+hold two resistor ends and nothing else, and a body at fraction x of its chain's length, counted at its middle,
+gives (1 - x) of each capacitance to the first end and x to the other. For example, the RE body next to inp (p
+side, segment 0) sits at 0.95 from gnd, so 95 % of its 159 fF to the substrate goes between inp and gnd. A share
+that would join a net to itself is dropped, so 4.03 pF of the 5.86 pF stays in the netlist.
+
+Note that the kit's rsil and rppd models carry their own capacitance to the bulk. A 178.6 um rsil segment is
+171 fF to ground in ngspice, where Magic gives its body 159 fF, so the substrate share is now counted twice. It is
+kept, because signoff refuses a simulated netlist that holds less than half of Magic's capacitance (without it,
+2.4 of 7.9 pF). The effect is small: the chain's ac bench moves only f_high, by 0.2 kHz (table below).
+
+| Figure | Corner | Before | After |
+| --- | --- | --- | --- |
+| rin_1k (ohm) | tt | 51.918 | 51.918 |
+| zt_1k (mV/nA) | tt | 1.818 | 1.818 |
+| f_high (kHz) | tt | 295.02 | 294.85 |
+| rin_1k (ohm) | hot_low | 84.434 | 84.434 |
+| zt_1k (mV/nA) | hot_low | 1.3513 | 1.3513 |
+| f_high (kHz) | hot_low | 278.55 | 278.34 |
+
+Both columns are `make netlist` and then `signoff sim signoff/laumag.toml ac --corner tt|hot_low -j 2`, before on
+the commit ahead of these changes. The link change itself leaves these figures alone, because no simulation sees
+link resistance.
 
 ## Failures met while drawing
 
@@ -125,8 +195,9 @@ at 85 C).
 | vbase, total capacitance | 687 fF | 712 fF |
 | q1cp and q1cn, total capacitance | 396 and 360 fF | 402 and 366 fF |
 
-The only other nets on no device terminal are the 46 resistor bodies that Magic extracts as floating nodes (20 of
-RE, 12 of RL, 14 of XRx and XRy, each held by `Rfloat ... 1e15`). The layout notes explain why they load nothing.
+The only other nets on no device terminal were the 46 resistor bodies that Magic extracts as floating nodes (20 of
+RE, 12 of RL, 14 of XRx and XRy, each held by `Rfloat ... 1e15`). The simulated copy now puts their capacitance
+on the resistor ends (see above).
 
 ### Runs
 
