@@ -75,7 +75,7 @@ XMgn    q1cn vintn sn tail sg13_hv_pmos w=2000u l=5u ng=200 as=2000u*0.29u ad=20
 
 * head reference, rhead for the tail and rlow for the start-up detector
 XRhd    vcc rhead gnd rppd w=1u l=644u           ; 167 kohm, 0.46 V head at 2.75 uA
-XRlw    rhead rlow gnd rppd w=1u l=168u          ; 44 kohm, rlow 0.12 V below rhead
+XRlw    rhead rlow gnd rppd w=1u l=336u          ; 88 kohm, rlow 0.24 V below rhead, so a tail that sags by tens of mV under gmin stepping does not fire the detector
 XMhs    rlow nbias gnd gnd sg13_hv_nmos w=22u l=10u ng=22 as=22u*0.29u ad=22u*0.29u ps=2*(22u+0.29u) pd=2*(22u+0.29u) ; 2.75 uA
 
 * common-mode feedback, tail against rhead into the sinks
