@@ -267,27 +267,63 @@ def op_stage(log):
     return reached
 
 
-def opcount(selected, folder=REPO / "build" / "signoff" / "laumag" / "spec"):
-    """Operating points of the sign-off's sampled runs (trim and inj), read from their run logs."""
-    lines = [f"# read from {folder.relative_to(REPO)}/{{trim,inj}}/CORNER_sample_N/run.log",
-             "bench corner     samples  direct  dynamic gmin  true gmin  source stepping  transient op  none"]
+def count_table(logs, label):
+    """Rows of how the operating points in these run logs were reached, by bench and corner."""
+    counts = {}
+    for bench, corner, log in logs:
+        stage = op_stage(log.read_text(errors="replace"))
+        counts.setdefault((bench, corner), {}).setdefault(stage, 0)
+        counts[(bench, corner)][stage] += 1
+    lines = [f"{label:22s}{'corner':11s} runs  direct  dynamic gmin  true gmin  source stepping  transient op  none"]
     totals = {}
-    for bench in ("trim", "inj"):
-        for name in selected:
-            runs = sorted((folder / bench).glob(f"{name}_sample_*/run.log"))
-            if not runs:
-                raise ReviewError(f"no sampled {bench} runs at {name} under {folder}")
-            counts = {}
-            for log in runs:
-                stage = op_stage(log.read_text(errors="replace"))
-                counts[stage] = counts.get(stage, 0) + 1
-                totals[stage] = totals.get(stage, 0) + 1
-            lines.append(f"{bench:6s}{name:11s}{len(runs):7d} {counts.get('direct', 0):7d} "
-                         f"{counts.get('dynamic gmin', 0):13d} {counts.get('true gmin', 0):10d} "
-                         f"{counts.get('source stepping', 0):16d} {counts.get('transient op', 0):13d} "
-                         f"{counts.get('no operating point', 0):5d}")
+    for (bench, corner), stages in sorted(counts.items()):
+        for stage, number in stages.items():
+            totals[stage] = totals.get(stage, 0) + number
+        cells = [stages.get(stage, 0) for stage, _ in OP_STAGES] + [stages.get("no operating point", 0)]
+        lines.append(f"{bench:22s}{corner:11s}{sum(cells):5d} {cells[0]:7d} {cells[1]:13d} {cells[2]:10d} "
+                     f"{cells[3]:16d} {cells[4]:13d} {cells[5]:5d}")
     failed = totals.get("transient op", 0) + totals.get("no operating point", 0)
     lines.append(f"failed operating points (transient op or none): {failed} of {sum(totals.values())}")
+    return lines
+
+
+def spec_logs(folder):
+    """(bench, corner, run.log) of every ngspice run under a sign-off's spec folder.
+
+    A bench's own deck logs at BENCH/CORNER[_sample_N]/run.log; a command bench's
+    block decks log one level deeper, at BENCH/CORNER/BENCH/BLOCK/run.log."""
+    logs = []
+    for log in sorted(folder.glob("**/run.log")):
+        parts = log.relative_to(folder).parts
+        corner = re.sub(r"_sample_\d+$", "", parts[1])
+        bench = parts[0] if len(parts) == 3 else f"{parts[0]} {parts[-2]}"
+        logs.append((bench, corner, log))
+    return logs
+
+
+OPCOUNT_SAMPLES = 100
+
+
+def opcount(selected, folder=REPO / "build" / "signoff" / "laumag" / "spec"):
+    """Operating points of every run of the last whole sign-off, then of the psrr bench over 100 samples.
+
+    The psrr bench is the shortest chain bench that takes a fresh operating point, so a run of
+    100 fixed-seed samples at the two cold corners shows how often the operating point is lost."""
+    logs = [entry for entry in spec_logs(folder) if entry[1] in selected]
+    if not logs:
+        raise ReviewError(f"no run logs of a whole sign-off under {folder}")
+    lines = [f"# whole sign-off: every run.log under {folder.relative_to(REPO)}",
+             *count_table(logs, "bench"), ""]
+    for name in ("slow_cold", "cold_high"):
+        target = BUILD / f"opcount_psrr_{name}"
+        status, output = signoff_sim("signoff/laumag.toml", "psrr", name, OPCOUNT_SAMPLES, target)
+        runs = [entry for entry in spec_logs(target / "spec") if entry[0] == "psrr"]
+        if len(runs) != OPCOUNT_SAMPLES:
+            raise ReviewError(f"psrr at {name}: {len(runs)} run logs for {OPCOUNT_SAMPLES} samples "
+                              f"(signoff sim exited {status})")
+        lines += [f"# psrr bench, {OPCOUNT_SAMPLES} fixed-seed samples at {name} (signoff sim, exit {status})",
+                  *count_table(runs, "bench"),
+                  *(line for line in output if line.startswith("row ")), ""]
     return lines
 
 
@@ -379,7 +415,8 @@ RUNS = {"noise": (noise, ["tt", "hot_low"]),
 SOURCES = {"crossings": "first stage extracted, other blocks schematic",
            "psrr": "signoff sim of the psrr bench, first stage extracted, other blocks schematic",
            "startup": "signoff sim of the startup bench with mismatch, first stage extracted, other blocks schematic",
-           "opcount": "run logs of the last whole sign-off (first stage extracted)"}
+           "opcount": "run logs of the last whole sign-off and signoff sim of the psrr bench with 100 samples "
+                      "(first stage extracted)"}
 
 
 def main():
