@@ -30,7 +30,7 @@ Vap     injp_dac injp_sw 0
 Van     injn_dac injn_sw 0
 
 Xdut vcc 0 inp inn outp outn iref test code0 code1 code2 code3 code4 code5
-+ trim0 trim1 trim2 trim3 injp_dac injn_dac injp_sw injn_sw laumag_chain
++ trim0 trim1 trim2 trim3 injp_dac injn_dac injp_sw injn_sw outp outn laumag_chain
 
 .control
 set num_threads=1

@@ -11,7 +11,7 @@ Laumag collector-emitter map at the two end trim codes, clipped 1 kHz sine throu
 Bsine   inn inp i = {(time > 0.5m && time < 2.5m) ? 50u * sin(6.283185307e3 * (time - 0.5m)) : 0}
 
 Xdut vcc 0 inp inn outp outn iref test code0 code1 code2 code3 code4 code5
-+ trim0 trim1 trim2 trim3 injp injn injp injn laumag_chain
++ trim0 trim1 trim2 trim3 injp injn injp injn outp outn laumag_chain
 
 .control
 set num_threads=1

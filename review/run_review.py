@@ -80,7 +80,7 @@ def fixtures(stage1=None):
 
 
 CHAIN = ("Xdut vcc 0 inp inn outp outn iref test code0 code1 code2 code3 code4 code5\n"
-         "+ trim0 trim1 trim2 trim3 injp injn injp injn laumag_chain")
+         "+ trim0 trim1 trim2 trim3 injp injn injp injn outp outn laumag_chain")
 
 
 def run(name, deck, allow_failed_points=False):
