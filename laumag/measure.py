@@ -1,4 +1,4 @@
-"""Figures from simulated curves: band maxima, -3 dB corners, phasors, THD, settling."""
+"""Figures from simulated curves: band maxima, -3 dB corners, phases, phasors, THD, settling."""
 
 import math
 
@@ -130,6 +130,29 @@ def corner_3db(freq, magnitude, f_ref, side):
     level_near, level_far = path_level[index - 1], path_level[index]
     fraction = (level_near - target) / (level_near - level_far)
     return float(math.exp(f_near + fraction * (f_far - f_near)))
+
+
+def phase_at(freq, values, f):
+    """Phase in degrees, in (-180, 180], of a complex response at f.
+
+    The phase is interpolated linearly in log frequency between the two grid
+    points around f, taking the shorter way round between them, so the grid
+    must be fine enough that the phase moves less than 180 degrees a step.
+    """
+    freq, values = _frequency_axis(freq, values, allow_complex=True)
+    f = _number(f, "f")
+    if not freq[0] <= f <= freq[-1]:
+        raise MeasureError(f"{f} Hz lies outside the axis ({freq[0]} Hz to {freq[-1]} Hz)")
+    if np.any(values == 0.0):
+        raise MeasureError("response has a zero, so it has no phase there")
+    upper = min(int(np.searchsorted(freq, f)), freq.size - 1)
+    lower = max(upper - 1, 0)
+    angle_lower = float(np.angle(values[lower]))
+    turn = float(np.angle(values[upper] / values[lower]))
+    span = math.log(freq[upper]) - math.log(freq[lower])
+    fraction = 0.0 if span == 0.0 else (math.log(f) - math.log(freq[lower])) / span
+    degrees = math.degrees(angle_lower + fraction * turn)
+    return float(180.0 - (180.0 - degrees) % 360.0)
 
 
 # time domain

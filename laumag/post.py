@@ -102,7 +102,10 @@ def ac():
     freq = plot.scale
     zt, zin = transimpedance(plot)
     figure("zt_1k", abs(measure.value_at(freq, zt, SIGNAL_FREQUENCY)) * 1e-6)
-    figure("f_low", measure.corner_3db(freq, zt, SIGNAL_FREQUENCY, "low"))
+    f_low = measure.corner_3db(freq, zt, SIGNAL_FREQUENCY, "low")
+    figure("f_low", f_low)
+    # The servo's sign shows only in the phase: +45 deg at the corner for the right sign.
+    figure("phase_f_low", measure.phase_at(freq, zt, f_low))
     figure("f_high", measure.corner_3db(freq, zt, SIGNAL_FREQUENCY, "high") * 1e-3)
     figure("rin_1k", measure.value_at(freq, zin, SIGNAL_FREQUENCY).real)
 
@@ -183,6 +186,11 @@ def vcetrim():
     print(f"largest VCE {vce_max:.3f} V at {vce_name}")
 
 
+def wrap_degrees(angle):
+    """An angle in degrees, brought into (-180, 180]."""
+    return float(180.0 - (180.0 - angle) % 360.0)
+
+
 def servo():
     """Phase margin of the servo loop, broken in antiphase at the servo inputs."""
     plot = rawfile.read_plot(run_folder() / "servo.raw", "ac")
@@ -201,9 +209,10 @@ def servo():
     f0, f1 = np.log(freq[index - 1]), np.log(freq[index])
     m0, m1 = np.log(magnitude[index - 1]), np.log(magnitude[index])
     crossing = float(np.exp(f0 + (0.0 - m0) / (m1 - m0) * (f1 - f0)))
+    # The margin is wrapped into (-180, 180], so a loop of the wrong sign reads about -90 deg, not 270.
     phase = np.unwrap(np.angle(loop_gain))
     phase_at = float(np.interp(np.log(crossing), np.log(freq), phase))
-    figure("pm", 180.0 + np.degrees(phase_at))
+    figure("pm", wrap_degrees(180.0 + np.degrees(phase_at)))
     figure("f_unity", crossing)
 
 
@@ -247,16 +256,53 @@ def slot_means(plot, trace, slots, slot_length, window, what):
     return np.array(means)
 
 
+TRIM_CODES = 16
+TRIM_MID = 8
+# printed for both step figures when the steps change sign, so that both rows fail
+TRIM_REVERSED = 1000.0
+
+
+def trim_steps(levels):
+    """Step figures of a trim in mV from its levels in V, code 0 first.
+
+    Returns (step_min, step_max, span, reversed). When every step between
+    adjacent codes has the sign of the span, step_min and step_max are the
+    smallest and largest step magnitude. Otherwise the trim is not monotonic,
+    step_min reads -TRIM_REVERSED and step_max +TRIM_REVERSED, and reversed
+    counts the steps against the span (a step of exactly zero counts too).
+    """
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 1 or levels.size < 2 or not np.all(np.isfinite(levels)):
+        raise PostError(f"trim levels must be at least two finite numbers, got {levels!r}")
+    steps = np.diff(levels) * 1e3
+    span = (levels[-1] - levels[0]) * 1e3
+    along = steps * np.sign(span)
+    reversed_steps = int(np.count_nonzero(along <= 0.0))
+    if reversed_steps:
+        return -TRIM_REVERSED, TRIM_REVERSED, abs(span), reversed_steps
+    return float(np.min(along)), float(np.max(along)), abs(span), 0
+
+
 def trim():
-    """Output common mode at each code of the stepped trim transient (one code a slot)."""
+    """Output common mode and offset at each code of the stepped trim transient (one code a slot)."""
     half = supply() / 2
     plot = rawfile.read_plot(run_folder() / "trim.raw", "tran")
     common = (plot["v(outp)"] + plot["v(outn)"]) / 2 - half
-    levels = slot_means(plot, common, 16, TRIM_SLOT, TRIM_WINDOW, "trim")
+    levels = slot_means(plot, common, TRIM_CODES, TRIM_SLOT, TRIM_WINDOW, "trim")
+    offsets = slot_means(plot, plot["v(outp)"] - plot["v(outn)"], TRIM_CODES, TRIM_SLOT, TRIM_WINDOW,
+                         "trim offset")
     code = int(np.argmin(np.abs(levels)))
     figure("cm_err", levels[code] * 1e3)
     figure("code", code)
-    figure("cm_mid", levels[8] * 1e3)
+    figure("cm_mid", levels[TRIM_MID] * 1e3)
+
+    step_min, step_max, span, reversed_steps = trim_steps(levels)
+    figure("step_min", step_min)
+    figure("step_max", step_max)
+    figure("span", span)
+    figure("reversed", reversed_steps)
+    figure("offset_mid", offsets[TRIM_MID] * 1e3)
+    print("common mode by code (mV): " + " ".join(f"{level * 1e3:.2f}" for level in levels))
 
 
 def inj():

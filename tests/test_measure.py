@@ -156,6 +156,41 @@ def test_corner_bad_side_and_axis():
         measure.corner_3db(FREQ, magnitude, 1e8, "low")
 
 
+# phase at the lower corner
+
+def high_pass(freq, f_low, sign):
+    s = 1j * freq / f_low
+    return sign * s / (1.0 + s) / (1.0 + 1j * freq / 390e3)
+
+
+@pytest.mark.parametrize("sign, expected", [(1, 45.0), (-1, -135.0)])
+def test_phase_at_the_lower_corner_of_either_sign(sign, expected):
+    response = high_pass(FREQ, 20.0, sign)
+    corner = measure.corner_3db(FREQ, response, 1e3, "low")
+    assert measure.phase_at(FREQ, response, corner) == pytest.approx(expected, abs=0.1)
+
+
+def test_phase_at_the_corner_of_a_right_half_plane_pole():
+    # a servo loop of the wrong sign leaves the magnitude alone and puts its pole at +20 Hz
+    response = (1j * FREQ / 20.0) / (1j * FREQ / 20.0 - 1.0)
+    corner = measure.corner_3db(FREQ, response, 1e3, "low")
+    assert corner == pytest.approx(20.0, rel=0.01)
+    assert measure.phase_at(FREQ, response, corner) == pytest.approx(-45.0, abs=0.1)
+
+
+def test_phase_at_between_grid_points_and_at_the_wrap():
+    freq = np.array([10.0, 100.0, 1000.0])
+    response = np.exp(1j * np.radians([170.0, -170.0, -150.0]))
+    # 170 deg to -170 deg is a 20 deg turn through 180 deg, not 340 deg back
+    assert measure.phase_at(freq, response, math.sqrt(10.0 * 100.0)) == pytest.approx(180.0)
+    assert measure.phase_at(freq, response, 1000.0) == pytest.approx(-150.0)
+    assert measure.phase_at(freq, response, 10.0) == pytest.approx(170.0)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.phase_at(freq, response, 5.0)
+    with pytest.raises(MeasureError, match="zero"):
+        measure.phase_at(freq, np.array([1.0, 0.0, 1.0]) + 0j, 50.0)
+
+
 def test_value_at_log_interpolation():
     freq = np.array([100.0, 1e4, 1e5])
     values = np.array([2.0, 6.0, 1.0])

@@ -107,3 +107,117 @@ def test_vce_benches_save_every_mapped_node():
             saved.update(item[2:-1] for item in line.split()[1:])
     mapped = {net for _, *nets in post.HBTS for net in nets if net != "0"}
     assert mapped <= saved, sorted(mapped - saved)
+
+
+# trim steps, offset and the servo margin
+
+def linear_trim(step_mv, offset_mv=4.0):
+    return (offset_mv + step_mv * np.arange(16)) * 1e-3
+
+
+@pytest.mark.parametrize("step_mv", [11.0, -11.0])
+def test_trim_steps_of_a_good_trim_in_either_direction(step_mv):
+    levels = linear_trim(step_mv)
+    levels[5] += 0.5e-3
+    step_min, step_max, span, reversed_steps = post.trim_steps(levels)
+    assert step_min == pytest.approx(10.5)
+    assert step_max == pytest.approx(11.5)
+    assert span == pytest.approx(165.0)
+    assert reversed_steps == 0
+
+
+def test_trim_steps_of_a_dead_trim():
+    # a trim that does nothing still leaves a drift of a few microvolts across the run
+    step_min, step_max, span, _ = post.trim_steps(linear_trim(0.002))
+    assert step_min < 5.0
+    assert span < 120.0
+
+
+def test_trim_steps_of_a_dead_trim_with_noise_fail_both_step_rows():
+    levels = np.array([2e-6, -1e-6] * 8)
+    step_min, step_max, span, reversed_steps = post.trim_steps(levels)
+    assert step_min < 5.0 and step_max > 15.0
+    assert reversed_steps > 0
+
+
+@pytest.mark.parametrize("bit", [0, 1, 2, 3])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_trim_steps_with_one_bit_of_the_wrong_sign_fail_both_step_rows(bit, sign):
+    weights = sign * 11e-3 * 2.0 ** np.arange(4)
+    weights[bit] = -weights[bit]
+    codes = np.arange(16)
+    levels = np.array([sum(weights[n] for n in range(4) if code >> n & 1) for code in codes])
+    step_min, step_max, _, reversed_steps = post.trim_steps(levels)
+    assert step_min < 5.0 and step_max > 15.0
+    assert reversed_steps > 0
+
+
+def test_trim_steps_of_a_non_monotonic_trim_fail_both_step_rows():
+    # the top bit 10 mV short: code 7 to code 8 steps back by 2 mV, every other step is 11 mV
+    levels = linear_trim(11.0)
+    levels[8:] -= 13e-3
+    step_min, step_max, span, reversed_steps = post.trim_steps(levels)
+    assert step_min < 5.0 and step_max > 15.0
+    assert reversed_steps == 1
+    assert span == pytest.approx(152.0)
+
+
+def test_trim_steps_need_finite_levels():
+    with pytest.raises(post.PostError):
+        post.trim_steps([0.01])
+    with pytest.raises(post.PostError):
+        post.trim_steps([0.0, np.nan, 0.02])
+
+
+def write_trim(folder, common, differential):
+    """Stepped trim transient at 3.3 V: common mode and offset (V) held over each 20 us slot."""
+    time = np.linspace(0.0, 320e-6, 3201)
+    slot = np.minimum((time / 20e-6).astype(int), 15)
+    level = 1.65 + np.asarray(common)[slot]
+    offset = np.asarray(differential)[slot]
+    write_real_raw(folder / "trim.raw", "Transient Analysis", "time",
+                   {"time": time, "v(outp)": level + offset / 2, "v(outn)": level - offset / 2})
+
+
+def test_trim_prints_steps_span_and_mid_code_offset(tmp_path, monkeypatch, capsys):
+    differential = np.linspace(-30e-3, -20e-3, 16)
+    write_trim(tmp_path, linear_trim(-10.0, offset_mv=80.0), differential)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    post.trim()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["code"]) == 8
+    assert float(printed["cm_err"]) == pytest.approx(0.0, abs=1e-6)
+    assert float(printed["step_min"]) == pytest.approx(10.0, rel=1e-4)
+    assert float(printed["step_max"]) == pytest.approx(10.0, rel=1e-4)
+    assert float(printed["span"]) == pytest.approx(150.0, rel=1e-4)
+    assert float(printed["reversed"]) == 0
+    assert float(printed["offset_mid"]) == pytest.approx(differential[8] * 1e3, rel=1e-4)
+
+
+def write_complex_raw(path, freq, columns):
+    names = list(columns)
+    lines = ["Title: synthetic ac run", "Date: none", "Plotname: AC Analysis", "Flags: complex",
+             f"No. Variables: {len(names) + 1}", f"No. Points: {len(freq)}", "Variables:",
+             "\t0\tfrequency\tfrequency"]
+    lines += [f"\t{index + 1}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point, f in enumerate(freq):
+        lines.append(f"{point}\t{f:.15e},0.000000000000000e+00")
+        lines += [f"\t{columns[name][point].real:.15e},{columns[name][point].imag:.15e}" for name in names]
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("sign, margin", [(1, 90.0), (-1, -90.0)])
+def test_servo_margin_of_an_integrator_loop_of_either_sign(tmp_path, monkeypatch, capsys, sign, margin):
+    # T = sign x 20 Hz / jf: the antiphase break drives 1 V across servop and servon
+    freq = np.logspace(-2, 5, 141)
+    returned = -sign * 20.0 / (1j * freq)
+    write_complex_raw(tmp_path / "servo.raw", freq,
+                      {"v(outp)": returned / 2, "v(outn)": -returned / 2,
+                       "v(servop)": np.full(freq.size, 0.5 + 0j), "v(servon)": np.full(freq.size, -0.5 + 0j)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.servo()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["pm"]) == pytest.approx(margin, abs=0.01)
+    assert float(printed["f_unity"]) == pytest.approx(20.0, rel=1e-3)
