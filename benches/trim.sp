@@ -1,4 +1,4 @@
-Laumag output common mode at each of the 16 trim codes, loop as source
+Laumag output common mode and differential offset at each of the 16 trim codes, loop as source
 .param pin_test=0 pin_code=0
 .include $ROOT/ip/laumag.spice
 .include $ROOT/benches/chip.spice
