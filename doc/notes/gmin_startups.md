@@ -34,11 +34,15 @@ have exceeded the detector's 11.4 nA and turned the aid off for good, so the win
 
 ## What the start-ups cost in operation
 
-| Change | Operating effect (nominal devices) |
+The figures below come from op-only copies of the power bench's deck (`signoff sim signoff/laumag.toml power` at
+each corner, nominal devices, first stage extracted), with a 0 V source in series with XMsu, and from the power
+bench at tt on this commit and on the one before the start-ups.
+
+| Change | Operating effect |
 |---|---|
-| XMnsu 1u/20u | always on, about 3.5 uA more supply current at tt; nc rises from 1.68 to 2.05 V and ibservo from 0.76 to 1.06 V; the servo's margin and the outputs do not move |
-| XMsu | 0.17 nA at tt, 0.05 nA at fast_hot, 0.11 nA at hot_low, 1.4 nA at slow_cold and 6.6 nA at cold_high, against the 30 uA of pve |
-| XRlw 88 kohm | the aid stops when the tail is 0.24 V under rhead instead of 0.12 V; in operation the detector's branch carries about 1/300 of its current instead of 1/16 |
+| XMnsu 1u/20u | always on; supply power at tt 10.895 mW against 10.883 mW (3.6 uA more); nc rises from 1.68 to 2.05 V and ibservo from 0.76 to 1.06 V at tt |
+| XMsu | 0.17 nA at tt, 0.055 nA at fast_hot, 0.11 nA at hot_low, 1.41 nA at slow_cold and 6.61 nA at cold_high, against the 30 uA of pve |
+| XRlw 88 kohm | the aid stops when the tail is 0.24 V under rhead instead of 0.12 V; at fast_hot pa now sits 0.5 mV under vcc, against 12 mV in sample 13 before |
 
 XMnsu is a supply path into nc. nc only sets the cascode level of the servo's bias sink (XMic), so ripple on it
 reaches the tail through the sink's output resistance alone.
