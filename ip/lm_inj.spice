@@ -110,27 +110,29 @@ Xtermn_a termn_1 dump split top sg13_hv_pmos w=8u l=2u as=8u*0.29u ad=8u*0.29u p
 Xtermn_b busn dump termn_1 top sg13_hv_pmos w=8u l=2u as=8u*0.29u ad=8u*0.29u ps=2*(8u+0.29u) pd=2*(8u+0.29u)
 
 * code buffers
-Xcode0an code0n code0 gnd gnd sg13_hv_nmos w=0.6u l=0.5u as=0.6u*0.29u ad=0.6u*0.29u ps=2*(0.6u+0.29u) pd=2*(0.6u+0.29u) ; small hv inverter, loads are a few gates
+* The first stage of each is a NAND with testp, so with test low every bit is parked on busn and the
+* code pins no longer reach the switch drivers.
+Xcode0an code0n code0 code0_tail gnd sg13_hv_nmos w=0.6u l=0.5u as=0.6u*0.29u ad=0.6u*0.29u ps=2*(0.6u+0.29u) pd=2*(0.6u+0.29u) ; small hv inverter, loads are a few gates
 Xcode0ap code0n code0 vcc vcc sg13_hv_pmos w=1.2u l=0.5u as=1.2u*0.29u ad=1.2u*0.29u ps=2*(1.2u+0.29u) pd=2*(1.2u+0.29u)
 Xcode0bn code0b code0n gnd gnd sg13_hv_nmos w=0.6u l=0.5u as=0.6u*0.29u ad=0.6u*0.29u ps=2*(0.6u+0.29u) pd=2*(0.6u+0.29u)
 Xcode0bp code0b code0n vcc vcc sg13_hv_pmos w=1.2u l=0.5u as=1.2u*0.29u ad=1.2u*0.29u ps=2*(1.2u+0.29u) pd=2*(1.2u+0.29u)
-Xcode1an code1n code1 gnd gnd sg13_hv_nmos w=0.6u l=0.5u as=0.6u*0.29u ad=0.6u*0.29u ps=2*(0.6u+0.29u) pd=2*(0.6u+0.29u)
+Xcode1an code1n code1 code1_tail gnd sg13_hv_nmos w=0.6u l=0.5u as=0.6u*0.29u ad=0.6u*0.29u ps=2*(0.6u+0.29u) pd=2*(0.6u+0.29u)
 Xcode1ap code1n code1 vcc vcc sg13_hv_pmos w=1.2u l=0.5u as=1.2u*0.29u ad=1.2u*0.29u ps=2*(1.2u+0.29u) pd=2*(1.2u+0.29u)
 Xcode1bn code1b code1n gnd gnd sg13_hv_nmos w=0.6u l=0.5u as=0.6u*0.29u ad=0.6u*0.29u ps=2*(0.6u+0.29u) pd=2*(0.6u+0.29u)
 Xcode1bp code1b code1n vcc vcc sg13_hv_pmos w=1.2u l=0.5u as=1.2u*0.29u ad=1.2u*0.29u ps=2*(1.2u+0.29u) pd=2*(1.2u+0.29u)
-Xcode2an code2n code2 gnd gnd sg13_hv_nmos w=0.6u l=0.5u as=0.6u*0.29u ad=0.6u*0.29u ps=2*(0.6u+0.29u) pd=2*(0.6u+0.29u)
+Xcode2an code2n code2 code2_tail gnd sg13_hv_nmos w=0.6u l=0.5u as=0.6u*0.29u ad=0.6u*0.29u ps=2*(0.6u+0.29u) pd=2*(0.6u+0.29u)
 Xcode2ap code2n code2 vcc vcc sg13_hv_pmos w=1.2u l=0.5u as=1.2u*0.29u ad=1.2u*0.29u ps=2*(1.2u+0.29u) pd=2*(1.2u+0.29u)
 Xcode2bn code2b code2n gnd gnd sg13_hv_nmos w=0.6u l=0.5u as=0.6u*0.29u ad=0.6u*0.29u ps=2*(0.6u+0.29u) pd=2*(0.6u+0.29u)
 Xcode2bp code2b code2n vcc vcc sg13_hv_pmos w=1.2u l=0.5u as=1.2u*0.29u ad=1.2u*0.29u ps=2*(1.2u+0.29u) pd=2*(1.2u+0.29u)
-Xcode3an code3n code3 gnd gnd sg13_hv_nmos w=0.6u l=0.5u as=0.6u*0.29u ad=0.6u*0.29u ps=2*(0.6u+0.29u) pd=2*(0.6u+0.29u)
+Xcode3an code3n code3 code3_tail gnd sg13_hv_nmos w=0.6u l=0.5u as=0.6u*0.29u ad=0.6u*0.29u ps=2*(0.6u+0.29u) pd=2*(0.6u+0.29u)
 Xcode3ap code3n code3 vcc vcc sg13_hv_pmos w=1.2u l=0.5u as=1.2u*0.29u ad=1.2u*0.29u ps=2*(1.2u+0.29u) pd=2*(1.2u+0.29u)
 Xcode3bn code3b code3n gnd gnd sg13_hv_nmos w=0.6u l=0.5u as=0.6u*0.29u ad=0.6u*0.29u ps=2*(0.6u+0.29u) pd=2*(0.6u+0.29u)
 Xcode3bp code3b code3n vcc vcc sg13_hv_pmos w=1.2u l=0.5u as=1.2u*0.29u ad=1.2u*0.29u ps=2*(1.2u+0.29u) pd=2*(1.2u+0.29u)
-Xcode4an code4n code4 gnd gnd sg13_hv_nmos w=0.6u l=0.5u as=0.6u*0.29u ad=0.6u*0.29u ps=2*(0.6u+0.29u) pd=2*(0.6u+0.29u)
+Xcode4an code4n code4 code4_tail gnd sg13_hv_nmos w=0.6u l=0.5u as=0.6u*0.29u ad=0.6u*0.29u ps=2*(0.6u+0.29u) pd=2*(0.6u+0.29u)
 Xcode4ap code4n code4 vcc vcc sg13_hv_pmos w=1.2u l=0.5u as=1.2u*0.29u ad=1.2u*0.29u ps=2*(1.2u+0.29u) pd=2*(1.2u+0.29u)
 Xcode4bn code4b code4n gnd gnd sg13_hv_nmos w=0.6u l=0.5u as=0.6u*0.29u ad=0.6u*0.29u ps=2*(0.6u+0.29u) pd=2*(0.6u+0.29u)
 Xcode4bp code4b code4n vcc vcc sg13_hv_pmos w=1.2u l=0.5u as=1.2u*0.29u ad=1.2u*0.29u ps=2*(1.2u+0.29u) pd=2*(1.2u+0.29u)
-Xcode5an code5n code5 gnd gnd sg13_hv_nmos w=0.6u l=0.5u as=0.6u*0.29u ad=0.6u*0.29u ps=2*(0.6u+0.29u) pd=2*(0.6u+0.29u)
+Xcode5an code5n code5 code5_tail gnd sg13_hv_nmos w=0.6u l=0.5u as=0.6u*0.29u ad=0.6u*0.29u ps=2*(0.6u+0.29u) pd=2*(0.6u+0.29u)
 Xcode5ap code5n code5 vcc vcc sg13_hv_pmos w=1.2u l=0.5u as=1.2u*0.29u ad=1.2u*0.29u ps=2*(1.2u+0.29u) pd=2*(1.2u+0.29u)
 Xcode5bn code5b code5n gnd gnd sg13_hv_nmos w=0.6u l=0.5u as=0.6u*0.29u ad=0.6u*0.29u ps=2*(0.6u+0.29u) pd=2*(0.6u+0.29u)
 Xcode5bp code5b code5n vcc vcc sg13_hv_pmos w=1.2u l=0.5u as=1.2u*0.29u ad=1.2u*0.29u ps=2*(1.2u+0.29u) pd=2*(1.2u+0.29u)
@@ -244,6 +246,23 @@ Xdumpp_nmos dump testn busp gnd sg13_hv_nmos w=1u l=0.5u as=1u*0.29u ad=1u*0.29u
 Xdumpn_nmos dump testn busn gnd sg13_hv_nmos w=1u l=0.5u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
 Xholdp_nmos dump testn injp gnd sg13_hv_nmos w=1u l=0.5u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u) ; as the dump NMOS
 Xholdn_nmos dump testn injn gnd sg13_hv_nmos w=1u l=0.5u as=1u*0.29u ad=1u*0.29u ps=2*(1u+0.29u) pd=2*(1u+0.29u)
+
+* code gating with test
+* With test low the steering switches used to follow the code pins. Each edge put the switches' gate
+* charge onto the buses and into dump, and the hold switches passed dump's 150 mV kick to the nodes
+* next to the isolation switches. Each first code inverter is now a NAND with testp.
+Xcode0_tailn code0_tail testp gnd gnd sg13_hv_nmos w=0.6u l=0.5u as=0.6u*0.29u ad=0.6u*0.29u ps=2*(0.6u+0.29u) pd=2*(0.6u+0.29u) ; series half of the NAND, as the inverter's NMOS
+Xcode0_parkp code0n testp vcc vcc sg13_hv_pmos w=1.2u l=0.5u as=1.2u*0.29u ad=1.2u*0.29u ps=2*(1.2u+0.29u) pd=2*(1.2u+0.29u) ; holds code0n high with test low, as the inverter's PMOS
+Xcode1_tailn code1_tail testp gnd gnd sg13_hv_nmos w=0.6u l=0.5u as=0.6u*0.29u ad=0.6u*0.29u ps=2*(0.6u+0.29u) pd=2*(0.6u+0.29u)
+Xcode1_parkp code1n testp vcc vcc sg13_hv_pmos w=1.2u l=0.5u as=1.2u*0.29u ad=1.2u*0.29u ps=2*(1.2u+0.29u) pd=2*(1.2u+0.29u)
+Xcode2_tailn code2_tail testp gnd gnd sg13_hv_nmos w=0.6u l=0.5u as=0.6u*0.29u ad=0.6u*0.29u ps=2*(0.6u+0.29u) pd=2*(0.6u+0.29u)
+Xcode2_parkp code2n testp vcc vcc sg13_hv_pmos w=1.2u l=0.5u as=1.2u*0.29u ad=1.2u*0.29u ps=2*(1.2u+0.29u) pd=2*(1.2u+0.29u)
+Xcode3_tailn code3_tail testp gnd gnd sg13_hv_nmos w=0.6u l=0.5u as=0.6u*0.29u ad=0.6u*0.29u ps=2*(0.6u+0.29u) pd=2*(0.6u+0.29u)
+Xcode3_parkp code3n testp vcc vcc sg13_hv_pmos w=1.2u l=0.5u as=1.2u*0.29u ad=1.2u*0.29u ps=2*(1.2u+0.29u) pd=2*(1.2u+0.29u)
+Xcode4_tailn code4_tail testp gnd gnd sg13_hv_nmos w=0.6u l=0.5u as=0.6u*0.29u ad=0.6u*0.29u ps=2*(0.6u+0.29u) pd=2*(0.6u+0.29u)
+Xcode4_parkp code4n testp vcc vcc sg13_hv_pmos w=1.2u l=0.5u as=1.2u*0.29u ad=1.2u*0.29u ps=2*(1.2u+0.29u) pd=2*(1.2u+0.29u)
+Xcode5_tailn code5_tail testp gnd gnd sg13_hv_nmos w=0.6u l=0.5u as=0.6u*0.29u ad=0.6u*0.29u ps=2*(0.6u+0.29u) pd=2*(0.6u+0.29u)
+Xcode5_parkp code5n testp vcc vcc sg13_hv_pmos w=1.2u l=0.5u as=1.2u*0.29u ad=1.2u*0.29u ps=2*(1.2u+0.29u) pd=2*(1.2u+0.29u)
 
 * wire load estimates
 * A pin carries 100 fF for about 500 um of route from the IP's edge at 0.2 fF/um, so a 1 kohm
