@@ -109,10 +109,8 @@ Xtermp_b busp dump termp_1 top sg13_hv_pmos w=8u l=2u as=8u*0.29u ad=8u*0.29u ps
 Xtermn_a termn_1 dump split top sg13_hv_pmos w=8u l=2u as=8u*0.29u ad=8u*0.29u ps=2*(8u+0.29u) pd=2*(8u+0.29u)
 Xtermn_b busn dump termn_1 top sg13_hv_pmos w=8u l=2u as=8u*0.29u ad=8u*0.29u ps=2*(8u+0.29u) pd=2*(8u+0.29u)
 
-* code buffers
-* The first stage of each is a NAND with testp, so with test low every bit is parked on busn and the
-* code pins no longer reach the switch drivers.
-Xcode0an code0n code0 code0_tail gnd sg13_hv_nmos w=0.6u l=0.5u as=0.6u*0.29u ad=0.6u*0.29u ps=2*(0.6u+0.29u) pd=2*(0.6u+0.29u) ; small hv inverter, loads are a few gates
+* code buffers, first stage a NAND with testp
+Xcode0an code0n code0 code0_tail gnd sg13_hv_nmos w=0.6u l=0.5u as=0.6u*0.29u ad=0.6u*0.29u ps=2*(0.6u+0.29u) pd=2*(0.6u+0.29u) ; small hv gates, loads are a few gates
 Xcode0ap code0n code0 vcc vcc sg13_hv_pmos w=1.2u l=0.5u as=1.2u*0.29u ad=1.2u*0.29u ps=2*(1.2u+0.29u) pd=2*(1.2u+0.29u)
 Xcode0bn code0b code0n gnd gnd sg13_hv_nmos w=0.6u l=0.5u as=0.6u*0.29u ad=0.6u*0.29u ps=2*(0.6u+0.29u) pd=2*(0.6u+0.29u)
 Xcode0bp code0b code0n vcc vcc sg13_hv_pmos w=1.2u l=0.5u as=1.2u*0.29u ad=1.2u*0.29u ps=2*(1.2u+0.29u) pd=2*(1.2u+0.29u)
@@ -249,8 +247,8 @@ Xholdn_nmos dump testn injn gnd sg13_hv_nmos w=1u l=0.5u as=1u*0.29u ad=1u*0.29u
 
 * code gating with test
 * With test low the steering switches used to follow the code pins. Each edge put the switches' gate
-* charge onto the buses and into dump, and the hold switches passed dump's 150 mV kick to the nodes
-* next to the isolation switches. Each first code inverter is now a NAND with testp.
+* charge onto the buses and into dump, and the hold switches passed dump's 150 mV kick on to the nodes
+* next to the isolation switches. With test low codeNn is now held high, so every bit stays on busn.
 Xcode0_tailn code0_tail testp gnd gnd sg13_hv_nmos w=0.6u l=0.5u as=0.6u*0.29u ad=0.6u*0.29u ps=2*(0.6u+0.29u) pd=2*(0.6u+0.29u) ; series half of the NAND, as the inverter's NMOS
 Xcode0_parkp code0n testp vcc vcc sg13_hv_pmos w=1.2u l=0.5u as=1.2u*0.29u ad=1.2u*0.29u ps=2*(1.2u+0.29u) pd=2*(1.2u+0.29u) ; holds code0n high with test low, as the inverter's PMOS
 Xcode1_tailn code1_tail testp gnd gnd sg13_hv_nmos w=0.6u l=0.5u as=0.6u*0.29u ad=0.6u*0.29u ps=2*(0.6u+0.29u) pd=2*(0.6u+0.29u)
