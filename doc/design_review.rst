@@ -1,8 +1,9 @@
 Design review record
 ====================
 
-Three reviews have found faults in Laumag so far: the review of the plan, the review of the first cut, and a
-review of the symmetric servo that replaced the first cut's servo. Each table below gives the failing case, how
+Four reviews have found faults in Laumag so far: the review of the plan, the review of the first cut, a
+review of the symmetric servo that replaced the first cut's servo, and a review of the landing that put the
+drawn first stage into the chain. Each table below gives the failing case, how
 serious it is, what the design does about it, and the test or run that covers it with its present result.
 "signoff run" is ``signoff run signoff/laumag.toml``, in which the first stage is simulated from its extracted
 layout and every other block from its schematic. "signoff sim" figures name their bench and corner. The review
@@ -89,13 +90,13 @@ Review of the plan
      - serious
      - Servo range of about +-45 to 55 uA (lm_servo block bench).
      - ``make review-servo-range`` (offset in the p-side bases of a test copy of lm_stage1, one operating
-       point each 0.25 mV): at cold_high the output is held up to +51.2 and -44.8 uA of loop current, so
-       the 41 uA is covered with 4 uA to spare on the negative side (``doc/review/servo_range.txt``).
+       point each 0.25 mV), run on this record's circuit: at cold_high the output is held up to +51.0 and
+       -51.0 uA of loop current, so the 41 uA is covered with 10 uA to spare (``doc/review/servo_range.txt``).
    * - 11
      - Lower -3 dB point at cold_high.
      - minor
      - rppd degeneration in the servo, f_L about 18 Hz at tt.
-     - signoff run: f_low 35.7 Hz at cold_high.
+     - Release check (``doc/review/release.txt``): f_low 36.7 Hz at cold_high, 19.7 Hz at tt.
    * - 12
      - Input resistance at hot_low.
      - minor
@@ -108,7 +109,8 @@ Review of the plan
      - serious
      - The tran bench steps bit 5 alone (codes 16 and 48, 320 nA, about 0.55 V at the output at tt). Each bit
        is a project row (inj_bit0 to inj_bit5, 10 nA times 2^n within 5%, 20 samples).
-     - signoff run: all six bits met; bit 0 from 9.89 to 10.45 nA. The iref mirrors were lengthened to L = 10 um and the
+     - Release check (``doc/review/release.txt``): all six bit rows met over 100 samples, every sample run; bit 0
+       from 9.79 to 10.28 nA, bit 5 from 316.9 to 323.9 nA. The iref mirrors were lengthened to L = 10 um and the
        injector's bias sink cascoded for it (bit 0 had reached 10.71 nA).
    * - 2.2
      - Stage-3 VCE over 1.5 V cold once the trim moves c2.
@@ -134,9 +136,8 @@ Review of the plan
      - Single devices in the servo OTA, rshunt = 1e14, and trim and injector benches that step their pins in
        one transient (``doc/notes/op_convergence.md``). This round: pivtol = 1e-15 for the cold corners
        (``doc/notes/cold_factor_time.md``) and a hold switch on the injector's T-switch centre.
-     - ``make review-opcount`` over the whole sign-off's sampled runs (``doc/review/opcount.txt``). Still open:
-       a few runs at slow_cold find no operating point (pending ``inj_*``, ``servo_pm``, ``startup``,
-       ``model_zt``).
+     - ``make review-opcount`` over every run of the whole sign-off (``doc/review/opcount.txt``). The last
+       lost operating points were closed by the start-ups of row D1.
    * - own
      - The kit's HBT self-heating network gave NaN temperatures in the first Newton iterate of every run, and
        at -40 C the fallbacks after it failed on NaN (trim, injector, vcetrim and model runs).
@@ -144,8 +145,8 @@ Review of the plan
      - ``selft=0`` on every npn13G2, the drawn stage's extracted netlist included (``make netlist``); the largest
        self-heating rise in the chain is 0.093 K (``doc/notes/selfheat_nan.md``).
      - Reruns of the five failing decks with all HBTs off: all ran. Local ``signoff run --release``: no run
-       prints the NaN message, all 100 trim samples and the vcetrim bench at every corner run. Still open:
-       the stalled gmin path at slow_cold that the same note describes.
+       prints the NaN message, all 100 trim samples and the vcetrim bench at every corner run. The stalled
+       gmin path at slow_cold that the same note describes is row D1.
    * - own
      - Power-up at cold_high stopped in 14 of 20 mismatch samples, on a failed Newton step while the solver
        took 1 ms steps at the servo's release.
@@ -200,8 +201,10 @@ impulse run.
        split between the two buses, so neither bus floats behind the weak isolation switch at the cold
        corners. Soft-start code edges (0.1 ns to 1%, still 10 ns through 1 kohm) and the chain-level fixes of
        ``doc/notes/inj_corners.md``.
-     - inj bench, signoff sim, 20 samples at each of the five corners: all 100 ran (full scale 622.6 to
-       637.4 nA). The sign-off runs the same and lists every failed run.
+     - The inj bench no longer stops on a code edge: in the last release check before this record's (20 samples
+       at each of the five corners) every transient that found its operating point ran to the end, but 3 of
+       the 100 samples at slow_cold found no operating point, a separate fault (row D1). In this record's
+       release check all 100 ran (full scale 624.1 to 635.6 nA).
    * - R4
      - Injector bit 0 reached 10.4975 nA at slow_cold against 10.5 nA, with about 2% systematic excess.
      - serious
@@ -209,8 +212,8 @@ impulse run.
        equal 1 um fingers; and in the PSP model the saturated last unit of a leg passes about 1.6% less than its
        share, so the excess piled up at bit 0. Legs are now eight units and rungs four, which cuts bit 0's
        excess to about 0.2% at the same gate area.
-     - inj bench, signoff sim, 100 samples over the five corners: bit 0 from 9.80 to 10.25 nA, nominal 10.02
-       to 10.05 nA.
+     - inj bench, signoff sim, 100 samples over the five corners, when this was mended: bit 0 from 9.80 to
+       10.25 nA, nominal 10.02 to 10.05 nA. This record's release check: 9.79 to 10.28 nA over 100 samples.
    * - R5
      - The 2 mA impulse alone stopped the simulation at hot_low and cold_high; the vce bench passed there only
        because its sine ran first. Stages 2 and 3 saturate in overload.
@@ -305,5 +308,108 @@ the headroom near vcc, leakage at 85 C, overload wind-up or start-up latch state
        stay within 10 mV of the operating point to the end of a 1.5 s run.
      - Project row startup (signoff run, all five corners, nominal): reached, within 0.02 ms because nominal
        devices hold no offset. ``make review-startup`` (20 mismatch samples, ``doc/review/startup.txt``): at
-       tt every sample reached, in 47 to 748 ms; at cold_high 15 of 20 runs stopped on a time step near 9 ms,
-       which stays open in ``signoff/pending``.
+       tt every sample reached, in 47 to 748 ms; at cold_high 19 of 20 reached once the bench had its
+       time-step marks (15 of 20 had stopped on a time step near 9 ms before them), and the twentieth found no
+       reference operating point. This round's rerun is row D1 below.
+
+Review of the drawn stage's landing
+-----------------------------------
+
+With the drawn first stage in the chain, a review ran op-only copies of the release check's failing decks
+with plain ngspice and the sign-off's options, and read the benches, the layout and the records. Its D rows are
+the operating-point faults and the rest are bench, layout and record repairs. Figures marked "release check"
+come from ``doc/review/release.txt`` (``signoff run --release`` on both configurations, SIGNOFF PASS).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run, and result
+   * - D1
+     - Six runs of the last release check lost their operating point at -40 C (the servo and startup benches
+       and the model's injector block deck at slow_cold, inj samples 1, 14 and 20 at slow_cold). Dynamic gmin
+       stepping stalled near 5.4e-7 S on the servo's self-biased nc line, whose only push was a 1u/200u
+       pull-up, and with that mended near 6.7e-8 S on the stage-1 cascode-gate line vcg, which has no feed of
+       its own until vbase is up. With both mended, inj sample 13 at fast_hot lost its operating point on the
+       final gmin step: the tail's sag under gmin fired the servo's start-up detector, whose window was only
+       0.12 V, about three times nVt at 85 C.
+     - serious
+     - XMnsu at 1u/20u (always on, 3.6 uA of supply current); XMsu in lm_bias, 1u/4u from pve to ve with its
+       gate on vcas (0.06 to 6.6 nA in operation); the detector window widened to 0.24 V (XRlw 88 kohm). No
+       nodeset, initial condition or solver setting was changed (``doc/notes/gmin_startups.md``).
+     - op-only copies at slow_cold: the 22 decks (20 inj samples, servo, startup) complete dynamic gmin
+       stepping, tightest step 2.8% between 3e-8 and 2e-7 S. ``signoff sim`` inj at slow_cold and fast_hot: 20
+       of 20 each; trim at all five corners: 100 of 100. Release check: every run found its operating point
+       (``make review-opcount``, ``doc/review/opcount.txt``, with 100 psrr samples at slow_cold and at
+       cold_high). Still marginal and not mended: the injector ladder comes up leg by leg between 3e-10 and
+       1e-9 S, where gmin steps fall to 0.08%.
+   * - D2
+     - The crossings record was made before every HBT had ``selft=0``.
+     - minor
+     - Regenerated with this record's circuit.
+     - ``make crossings`` (``doc/review/crossings.txt``), see the ``crossings`` entry of ``signoff/pending``.
+   * - B1
+     - The servo bench wired the six blocks itself, with its own input-wiring resistors, so a slip in the top
+       level (the planted crossed servo among them) could not move ``servo_pm``. Once it could, the post read
+       the crossed servo's margin as 269.5 deg, which passes. The ac bench could not see the servo's sign.
+     - serious
+     - ``laumag_chain`` brings the servo's attenuator inputs out as ports (servop, servon) that ``laumag`` ties to
+       the outputs, and the servo bench breaks the loop there. The post wraps the margin into (-180, 180] deg.
+       The ac post prints the phase of the transimpedance at the lower -3 dB point, a project row of 30 to 60 deg
+       at every corner (``doc/notes/servo_bench_loop.md``). The locked row's text still names the integrator
+       output, which is for the lock's owner (``signoff/pending``).
+     - Release check: servo_pm 89.27 to 89.69 deg, phase_f_low 45.01 to 45.15 deg. With the crossed-servo patch
+       at tt: servo_pm -90.5 deg and phase_f_low -44.9 deg (``signoff sim`` on a patched copy). pytest cases for
+       an integrator loop and a first-order high-pass of each sign.
+   * - B2
+     - The untrimmed common mode spreads from -21 to +37 mV at code 8, inside the +-50 mV of ``out_cm``, so a
+       trim that does nothing would pass.
+     - serious
+     - Project rows from the trim run that ``out_cm`` makes, 20 samples at every corner: every step between
+       adjacent codes of one sign and 5 to 15 mV (trim_step_min, trim_step_max), and the span from code 0 to 15
+       at least 120 mV (trim_span). A step of the wrong sign makes both step figures fail.
+     - Release check, 100 samples: steps 8.76 to 11.54 mV, span 147.1 to 167.9 mV, none reversed. pytest cases
+       for a dead trim, one bit of the wrong sign, a non-monotonic trim and both slopes.
+   * - B3
+     - The differential output offset was not stated (ten samples at tt gave -23.7 to +32.3 mV).
+     - serious
+     - The trim bench prints outp - outn at code 8 in every sample (offset_mid). No row, because its repair is
+       in the servo's next revision. The datasheet gives it at every corner.
+     - Release check, 20 samples a corner: -23.1 to +41.4 mV at tt (sigma 18.9 mV), widest -24.5 to +43.3 mV
+       at cold_high (sigma 20.2 mV).
+   * - B4
+     - In the drawn stage RE's p side had five Metal2 jumpers against four on the n side and RL three against
+       two (about 4.9 ohm, 0.39%, on RE and 0.65% on RL), and the supply ends were not mirrored about their
+       labels. 46 resistor-body nodes of the extraction hung through 1e15 ohm.
+     - minor
+     - The last group of segments is mirrored, so both sides have the same links, and the gnd and vcc ends
+       mirror each other about centred labels. The simulated netlist puts each body's capacitance on its
+       resistor's ends by position along the meander. The share to the bulk is then counted twice, once in
+       the rsil model and once from the extraction, because the sign-off refuses a netlist that keeps under half
+       of Magic's capacitance. That is pessimistic by about 5.4 pF spread over the RE and RL ends
+       (``doc/notes/stage1_resistor_links.md``).
+     - ``signoff run signoff/lm_stage1.toml --release``: SIGNOFF PASS (zero DRC errors, LVS match, stage1_rin
+       84.25 ohm at hot_low, layout fault caught). Release check: f_high 278.3 kHz at hot_low (278.5 before),
+       rin_1k and zt_1k unchanged. pytest cases place a known body's shares and refuse an unplaceable body.
+   * - B5
+     - With test low and the code toggling between 0 and 63 at 1 kHz, the steering switches' gate charge
+       kicked the dump node, and the hold switches copied it onto the buses next to the isolation switches:
+       154 mV peak to peak at tt, 195 mV at cold_high.
+     - minor
+     - The first inverter of each code buffer is a NAND with testp, so with test low every bit stays on busn
+       and the code pins have no effect (``doc/notes/inj_isolation.md``).
+     - Isolation bench (``signoff sim review/blocks.toml isolation``, nominal): the buses move 0.018 mV at tt,
+       0.051 mV at fast_hot and 0.062 mV at hot_low; the tone reaching the input is at the bench's floor of a
+       few fA. ``signoff sim`` of inj (20 samples) and tran at tt gave the same figures before and after the change.
+   * - B6
+     - Rows 2.1, R3, 10, 11 and S4 of this record disagreed with the runs, and the datasheet gave supply
+       rejection and power-up for nominal devices only.
+     - minor
+     - Those rows now quote this record's runs. The datasheet gives the mismatch figures beside the nominal
+       ones.
+     - ``make review-psrr`` and ``make review-startup`` on this record's circuit (``doc/review/psrr.txt``,
+       ``doc/review/startup.txt``).

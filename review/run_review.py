@@ -317,7 +317,8 @@ def opcount(selected, folder=REPO / "build" / "signoff" / "laumag" / "spec"):
     for name in ("slow_cold", "cold_high"):
         target = BUILD / f"opcount_psrr_{name}"
         status, output = signoff_sim("signoff/laumag.toml", "psrr", name, OPCOUNT_SAMPLES, target)
-        runs = [entry for entry in spec_logs(target / "spec") if entry[0] == "psrr"]
+        runs = [entry for entry in spec_logs(target / "spec")
+                if entry[0] == "psrr" and "_sample_" in entry[2].parent.name]
         if len(runs) != OPCOUNT_SAMPLES:
             raise ReviewError(f"psrr at {name}: {len(runs)} run logs for {OPCOUNT_SAMPLES} samples "
                               f"(signoff sim exited {status})")
