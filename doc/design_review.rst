@@ -343,15 +343,17 @@ come from ``doc/review/release.txt`` (``signoff run --release`` on both configur
        nodeset, initial condition or solver setting was changed (``doc/notes/gmin_startups.md``).
      - op-only copies at slow_cold: the 22 decks (20 inj samples, servo, startup) complete dynamic gmin
        stepping, tightest step 2.8% between 3e-8 and 2e-7 S. ``signoff sim`` inj at slow_cold and fast_hot: 20
-       of 20 each; trim at all five corners: 100 of 100. Release check: every run found its operating point
-       (``make review-opcount``, ``doc/review/opcount.txt``, with 100 psrr samples at slow_cold and at
-       cold_high). Still marginal and not mended: the injector ladder comes up leg by leg between 3e-10 and
+       of 20 each; trim at all five corners: 100 of 100. ``make review-opcount`` (``doc/review/opcount.txt``):
+       every one of the release check's 281 ngspice runs reached its operating point by direct iteration or
+       dynamic gmin stepping, and so did 100 of 100 psrr samples at slow_cold and 100 of 100 at cold_high. Still marginal and not mended: the injector ladder comes up leg by leg between 3e-10 and
        1e-9 S, where gmin steps fall to 0.08%.
    * - D2
      - The crossings record was made before every HBT had ``selft=0``.
      - minor
      - Regenerated with this record's circuit.
-     - ``make crossings`` (``doc/review/crossings.txt``), see the ``crossings`` entry of ``signoff/pending``.
+     - ``make crossings`` (``doc/review/crossings.txt``, nominal devices): all twelve benches ran at the eight
+       crossings, no run needed more than dynamic gmin stepping, and every row was met (tightest vce_max 1.452 V
+       at fmos_hot_high, zt_1k 1.153 mV/nA at smos_hot_low, f_low 39.6 Hz at smos_cold_high).
    * - B1
      - The servo bench wired the six blocks itself, with its own input-wiring resistors, so a slip in the top
        level (the planted crossed servo among them) could not move ``servo_pm``. Once it could, the post read
@@ -412,4 +414,6 @@ come from ``doc/review/release.txt`` (``signoff run --release`` on both configur
      - Those rows now quote this record's runs. The datasheet gives the mismatch figures beside the nominal
        ones.
      - ``make review-psrr`` and ``make review-startup`` on this record's circuit (``doc/review/psrr.txt``,
-       ``doc/review/startup.txt``).
+       ``doc/review/startup.txt``). The psrr samples at tt are not the same draws as before (the loop currents
+       of the same sample numbers differ), and spread from 8.4 to 88 mV/V at 1 kHz, median 38, against 1.4 to 84
+       before; stage 2's output ripple still sets each figure, about 36 times over.

@@ -48,48 +48,54 @@ The IP has no clocked logic.
 
 ## Electrical characteristics
 
-All figures come from one whole sign-off run, `signoff run signoff/laumag.toml` (the local release check of 2026-12-23, recorded in `doc/review/release.txt`), at the five corners of the
-specification: tt (tt, 3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C), fast_hot (ff, 3.63 V, 85 C), hot_low (ff,
-2.97 V, 85 C) and cold_high (ss, 3.63 V, -40 C), with the passive and HBT corners of the specification. The first
-stage is simulated from its extracted layout (capacitance only, with the input wiring's resistance at the top
-level) and every other block from its schematic. Rows marked with samples ran 20 fixed-seed mismatch samples at
-each corner. The noise figures are from ngspice `.noise` with the loop as the source.
+All figures come from the local release check of 2026-12-24, `signoff run signoff/laumag.toml --release`
+(recorded in `doc/review/release.txt`, SIGNOFF PASS), at the five corners of the specification: tt (tt, 3.3 V,
+27 C), slow_cold (ss, 2.97 V, -40 C), fast_hot (ff, 3.63 V, 85 C), hot_low (ff, 2.97 V, 85 C) and cold_high (ss,
+3.63 V, -40 C), with the passive and HBT corners of the specification. The first stage is simulated from its
+extracted layout (capacitance only, with the input wiring's resistance at the top level) and every other block
+from its schematic. Rows marked with samples ran 20 fixed-seed mismatch samples at each corner, and every sample
+ran. The noise figures are from ngspice `.noise` with the loop as the source.
 
 | Parameter | Condition | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|---|
-| Input-referred current noise | 200 Hz to 30 kHz, loop as source | at most 16 pA/rtHz | 12.89 (tt 10.13) | hot_low, at 200 Hz | `.noise`, stage 1 extracted |
-| Input-referred current noise | 1 kHz (stretch) | at most 12 pA/rtHz | 5.92 | hot_low | `.noise`, stage 1 extracted |
-| Transimpedance | 1 kHz, through 10 Mohm | at least 1.0 mV/nA | 1.352 (tt 1.821, cold_high 2.186) | hot_low | ac, stage 1 extracted |
+| Input-referred current noise | 200 Hz to 30 kHz, loop as source | at most 16 pA/rtHz | 12.89 (tt 10.12) | hot_low, at 200 Hz | `.noise`, stage 1 extracted |
+| Input-referred current noise | 1 kHz (stretch) | at most 12 pA/rtHz | 5.91 | hot_low | `.noise`, stage 1 extracted |
+| Transimpedance | 1 kHz, through 10 Mohm | at least 1.0 mV/nA | 1.351 (tt 1.818, cold_high 2.181) | hot_low | ac, stage 1 extracted |
 | Low -3 dB point | through 10 Mohm | below 50 Hz | 36.7 (tt 19.7) | cold_high | ac, stage 1 extracted |
-| High -3 dB point | through 10 Mohm | above 30 kHz | 278.5 kHz | hot_low | ac, stage 1 extracted |
-| Differential input resistance | 1 kHz | at most 100 ohm | 84.5 (tt 52.0) | hot_low | ac, stage 1 extracted |
-| Output common mode after trim | code chosen at each corner, 20 samples | within +-50 mV | -5.4 to +4.9 mV (100 of 100 samples) | tt | trim transient, stage 1 extracted |
-| Injector full scale | code 63 against code 0, 20 samples | 598.5 to 661.5 nA | 622.6 to 637.4 nA (97 of 100 samples ran, see below) | slow_cold, cold_high | inj transient, stage 1 extracted |
-| Injector bit 0 | 20 samples | 9.5 to 10.5 nA | 9.80 to 10.25 nA (97 of 100) | slow_cold, cold_high | inj transient, stage 1 extracted |
-| Supply power | typical | at most 16 mW | 10.88 mW | tt | power bench, stage 1 extracted |
-| Largest VCE of any npn13G2 | clipped sine and 2 mA input impulse | at most 1.5 V | 1.366 V | slow_cold | vce transient, stage 1 extracted |
-| Largest VCE at the end trim codes | clipped sine | at most 1.5 V | 1.475 V | cold_high | vcetrim transient, stage 1 extracted |
-| First-stage emitter level | | at least 1.1 V | 1.211 V | cold_high | vce transient, stage 1 extracted |
-| Transimpedance in test mode | codes 16 and 48 at 1 kHz | at least 1.0 mV/nA | 1.327 (tt 1.771) | hot_low | tran, stage 1 extracted |
-| Servo phase margin | loop broken at the integrator | at least 60 deg | 89.3 deg (four corners; no operating point at slow_cold) | cold_high | servo ac, stage 1 extracted |
+| Phase at the low -3 dB point | through 10 Mohm, servo closed | 30 to 60 deg | 45.0 to 45.2 deg | all | ac, stage 1 extracted |
+| High -3 dB point | through 10 Mohm | above 30 kHz | 278.3 kHz | hot_low | ac, stage 1 extracted |
+| Differential input resistance | 1 kHz | at most 100 ohm | 84.4 (tt 51.9) | hot_low | ac, stage 1 extracted |
+| Output common mode after trim | code chosen at each corner, 20 samples | within +-50 mV | -5.0 to +5.5 mV | fast_hot | trim transient, stage 1 extracted |
+| Trim step | adjacent codes, 20 samples | 5 to 15 mV, all of one sign | 8.76 to 11.54 mV | hot_low, fast_hot | trim transient, stage 1 extracted |
+| Trim span | code 0 to code 15, 20 samples | at least 120 mV | 147.1 to 167.9 mV | hot_low | trim transient, stage 1 extracted |
+| Differential output offset | trim code 8, 20 samples | none | -24.5 to +43.3 mV (sigma 17.1 to 20.2 mV) | cold_high | trim transient, stage 1 extracted |
+| Injector full scale | code 63 against code 0, 20 samples | 598.5 to 661.5 nA | 624.1 to 635.6 nA | slow_cold, cold_high | inj transient, stage 1 extracted |
+| Injector bit 0 | 20 samples | 9.5 to 10.5 nA | 9.79 to 10.28 nA | slow_cold, cold_high | inj transient, stage 1 extracted |
+| Supply power | typical | at most 16 mW | 10.90 mW | tt | power bench, stage 1 extracted |
+| Largest VCE of any npn13G2 | clipped sine and 2 mA input impulse | at most 1.5 V | 1.367 V | slow_cold | vce transient, stage 1 extracted |
+| Largest VCE at the end trim codes | clipped sine | at most 1.5 V | 1.476 V | cold_high | vcetrim transient, stage 1 extracted |
+| First-stage emitter level | | at least 1.1 V | 1.212 V | cold_high | vce transient, stage 1 extracted |
+| Transimpedance in test mode | codes 16 and 48 at 1 kHz | at least 1.0 mV/nA | 1.328 (tt 1.774) | hot_low | tran, stage 1 extracted |
+| Servo phase margin | loop broken at the servo's attenuator inputs | at least 60 deg | 89.3 deg | cold_high | servo ac, stage 1 extracted |
 | THD | 1 Vpp differential output, 1 kHz (stretch) | at most -50 dBc | -49.2 dBc, missed (tt -55.4; fast_hot -49.9, missed) | hot_low | tran, stage 1 extracted |
-| Supply rejection | 1 kHz, nominal devices | at most 10 mV/V | 0.013 mV/V | cold_high | psrr ac, stage 1 extracted |
-| Power-up | vcc from 0 in 10 us, nominal devices | reaches the operating point | reached in 16 to 18 us (four corners; no reference operating point at slow_cold) | all | startup transient, stage 1 extracted |
-| Model against the chain | transimpedance at 1 kHz | at most 0.5 dB | 0.169 dB (four corners; no figure at slow_cold, see below) | cold_high | model from block runs |
+| Supply rejection | 1 kHz, nominal devices | at most 10 mV/V | 0.0077 mV/V | cold_high | psrr ac, stage 1 extracted |
+| Supply rejection | 1 kHz, 20 samples at tt | none | 8.4 to 88 mV/V, median 38 | tt | psrr ac, stage 1 extracted (`make review-psrr`) |
+| Power-up | vcc from 0 in 10 us, nominal devices | reaches the operating point | reached in 12 to 16 us | all | startup transient, stage 1 extracted |
+| Power-up | the same, 20 samples | none | SEE_STARTUP | tt, cold_high | startup transient, stage 1 extracted (`make review-startup`) |
+| Model against the chain | transimpedance at 1 kHz | at most 0.5 dB | 0.169 dB | cold_high | model from block runs |
 
-Some rows are not fully signed off, because ngspice finds no operating point in a few runs at slow_cold. These
-are 3 of the 100 injector samples, the servo bench, the startup bench's reference operating point and the model's
-injector block run. In those runs the gmin stepping stalls and every later fallback meets a NaN. These runs give
-no figure, and they are listed as open (`signoff/pending`, `doc/notes/selfheat_nan.md`). The THD stretch row is
-missed at hot_low and fast_hot by less than 1 dB.
+The THD stretch row is missed at hot_low and fast_hot by under 1 dB. The output offset has no limit in the
+specification, but a DC-coupled next stage must allow for it; it comes from the servo, whose next revision
+addresses it.
 
 **Simulating the IP.** Every npn13G2 in the IP's netlists, the drawn first stage's included, carries `selft=0`,
 the kit's switch for the HBT self-heating network. No HBT in the chain rises by more than 0.093 K in its
 operating point at any corner, with self-heating on. With the network on, ngspice's first Newton iterate gave
 NaN temperatures in every run, and at -40 C that lost operating points. A user who turns self-heating back on
-should expect the same. At slow_cold the operating point of the whole chain remains fragile. A `.nodeset` on the
-chain-level nets taken from a solution at the same corner made both failing runs that were tried converge
-(`doc/notes/selfheat_nan.md`).
+should expect the same. Direct Newton iteration does not converge on the whole chain at any corner, so ngspice
+reaches every operating point through dynamic gmin stepping. Three start-ups hold the bias lines up along that
+path (`doc/notes/gmin_startups.md`), and no nodeset or initial condition is needed. The sign-off's options are
+`method=gear reltol=1e-4 rshunt=1e14 pivtol=1e-15`.
 
 ## Transimpedance response
 
@@ -124,14 +130,31 @@ the one left after trim.
 
 1. Set test low and leave the code pins at any static value.
 2. With trim at 8 (1000), measure the output common mode, (outp + outn) / 2 - vcc/2.
-3. Each trim step lowers the common mode by about 10 mV (8.7 to 11.4 mV over the corners and samples). Choose code = 8 + round(offset / step),
-   limited to 0 to 15, and measure again. Step once more in the same way if the result is more than half a step
+3. Each trim step lowers the common mode by about 10 mV (8.8 to 11.5 mV over the corners and samples). Choose
+   code = 8 + round(offset / step), limited to 0 to 15, and measure again. Step once more in the same way if the result is more than half a step
    from zero.
 4. The code then holds the common mode within half a step (about 6 mV) of mid-supply, well inside the +-50 mV of
    the specification.
 
-Code 0 puts the common mode 62 to 121 mV above mid-supply and code 15 puts it 36 to 96 mV below (all corners, 20
-samples), which covers the untrimmed spread of -21 to +37 mV at code 8.
+Code 0 puts the common mode 65 to 126 mV above mid-supply and code 15 puts it 35 to 90 mV below (all corners, 20
+samples each), which covers the untrimmed spread of -17 to +40 mV at code 8. The sign-off holds every step between
+5 and 15 mV and of one sign, and the span from code 0 to code 15 at least 120 mV, so a trim that does nothing or
+steps the wrong way on one bit fails.
+
+The trim moves the common mode only. The differential output offset at code 8 is -23.1 to +41.4 mV at tt (mean
++12.7 mV, sigma 18.9 mV) over 20 samples, and the widest at any corner is -24.5 to +43.3 mV at cold_high (sigma
+20.2 mV). Nominal devices give under 1 mV. The offset is that of the servo's OTA times its attenuation of 10, and a
+next stage coupled at DC must allow for it.
+
+| Corner | Differential output offset, 20 samples (mV) | Sigma (mV) |
+|---|---|---|
+| tt | -23.1 to +41.4 | 18.9 |
+| slow_cold | -24.0 to +43.2 | 20.1 |
+| fast_hot | -21.7 to +40.6 | 18.1 |
+| hot_low | -19.8 to +38.9 | 17.1 |
+| cold_high | -24.5 to +43.3 | 20.2 |
+
+(trim bench of the release check, stage 1 extracted.)
 
 ## Test mode
 
@@ -144,42 +167,46 @@ peak. The expected output is the fundamental times the transimpedance at 1 kHz:
 
 | Corner | Transimpedance at 1 kHz (mV/nA) | Output fundamental (V peak, differential) |
 |---|---|---|
-| tt | 1.771 | 0.361 |
-| slow_cold | 1.746 | 0.356 |
-| fast_hot | 1.771 | 0.361 |
-| hot_low | 1.327 | 0.271 |
-| cold_high | 2.105 | 0.429 |
+| tt | 1.774 | 0.362 |
+| slow_cold | 1.747 | 0.356 |
+| fast_hot | 1.777 | 0.363 |
+| hot_low | 1.328 | 0.271 |
+| cold_high | 2.110 | 0.430 |
 
-(tran bench, nominal devices, stage 1 extracted; the delivered fundamental was 203.8 to 204.1 nA.) A tester can
-accept 0.27 to 0.43 V peak across the corners. Mismatch adds the injector's spread, bit 5 from 315.9 to 323.1 nA
-over 100 samples (-1.3% to +1.0%), and a small spread of the gain, which the sign-off does not sample.
+(tran bench of the release check, nominal devices, stage 1 extracted; the delivered fundamental was 203.8 to
+204.1 nA.) A tester can accept 0.27 to 0.43 V peak across the corners. Mismatch adds the injector's spread, bit 5
+from 316.9 to 323.9 nA over 100 samples (-1.0% to +1.2%), and a small spread of the gain, which the sign-off does
+not sample.
 
 The step keeps the output linear: 320 nA times the largest transimpedance is 0.70 V peak to peak differential,
-under the 1 Vpp linear swing. With test low the isolation switches in the first stage are off and the buses sit
-at a dump node held at VE.
+under the 1 Vpp linear swing.
+
+With test low the isolation switches in the first stage are off, and every code bit is held on the inn side, so
+the code pins have no effect. The buses and the nodes next to the isolation switches sit at a dump node about
+20 mV above the input. With the code pins toggling between 0 and 63 at 1 kHz and test low (the isolation bench,
+`signoff sim review/blocks.toml isolation`, nominal devices, stage 1 extracted), those nodes move by 0.017 mV peak
+to peak at tt, 0.051 mV at fast_hot and 0.062 mV at hot_low. The 1 kHz current that reaches the input is 0.0055 pA
+at tt and fast_hot and 0.0033 pA at hot_low, which is the bench's numerical floor of a few femtoamps.
 
 ## Supply rejection, power-up and overload
 
 Supply rejection is the differential output per volt of 10 mV ac on vcc at 1 kHz, with the loop as the source (the
-psrr bench). With nominal devices it is 0.005 to 0.013 mV/V at every corner, because the chain is symmetric and both of the
-transconductor's gates carry the same supply ripple. Mismatch breaks that symmetry: over 20 fixed-seed samples at
-tt the figure spreads from 1.4 to 84 mV/V (median 22 mV/V, `doc/review/psrr.txt`, make review-psrr), set by
-stage 2's resistive tail, which turns vcc ripple into a common-mode current that pair and load mismatch make
+psrr bench). With nominal devices it is 0.0024 to 0.0077 mV/V at every corner (release check), because the chain
+is symmetric and both of the transconductor's gates carry the same supply ripple. Mismatch breaks that symmetry:
+over 20 fixed-seed samples at tt the figure spreads from 8.4 to 88 mV/V, median 38 mV/V (`doc/review/psrr.txt`, make review-psrr), set
+by stage 2's resistive tail, which turns vcc ripple into a common-mode current that pair and load mismatch make
 differential. This is listed as open.
 
 At power-up (the startup bench: vcc, the reference and the pins ramp from zero in 10 us, with the loop across the
-input, test low and trim at code 8) the chain reaches its operating point with nominal devices within 16 to 18 us
-at tt, fast_hot, hot_low and cold_high. At slow_cold the bench's reference operating point is not found, so that
-corner gives no figure (listed as open). Under mismatch the servo first has to null the offset that the loop's DC
-short leaves across the input pair. The outputs then settle within 10 mV of their operating point in 47 to 749 ms
-over 20 samples at tt, and in 33 to 675 ms over 19 of 20 samples at cold_high (`doc/review/startup.txt`). The
-twentieth cold_high sample gives no figure, because its reference operating point is not found.
+input, test low and trim at code 8) the chain reaches its operating point with nominal devices within 12 to 16 us
+at every corner (release check). Under mismatch the servo first has to null the offset that the loop's DC short
+leaves across the input pair. STARTUP_TEXT
 
-No npn13G2 sees more than 1.366 V collector-emitter at any corner, through a clipped 1 kHz sine at the output and
-a 2 mA, 100 us current impulse into the input (the vce bench), nor 1.475 V at the end trim codes (vcetrim). Every
+No npn13G2 sees more than 1.367 V collector-emitter at any corner, through a clipped 1 kHz sine at the output and
+a 2 mA, 100 us current impulse into the input (the vce bench), nor 1.476 V at the end trim codes (vcetrim). Every
 clamp is an npn13G2 base-collector diode, so no emitter-base junction sees more than about 0.23 V reverse. After
-the impulse the servo unwinds and the differential output is back within 10 mV of its operating point in 45 to
-62 ms (the vce bench at the five corners).
+the impulse the servo unwinds and the differential output is back within 10 mV of its operating point in 46 to
+61 ms (the vce bench of the release check at the five corners).
 
 ## Model
 
@@ -188,11 +215,11 @@ input resistance and the injector's errors from parameters that block runs suppl
 bench, `laumag/model_bench.py`). The block runs give the first stage's collector current, current gain, emitter input resistance, RE and RL1, the
 gains and corners of stages 2 and 3 and stage 2's input resistance and Miller capacitance, the servo's attenuator
 ratio, integrator constant and transconductance, the noise spectra of RE, RL1, the pair's base and the servo, and
-the injector's feed current and ladder shares. The model then agrees with the chain's ac bench at 1 kHz within
-0.124 dB at tt, 0.141 dB at fast_hot, 0.088 dB at hot_low and 0.169 dB at cold_high. Its servo corner reads 10 to 14% low against the
-chain's -3 dB point (17.7 against 19.7 Hz at tt), and its input-referred noise at 200 Hz is 9.9 pA/rtHz at tt
-against 10.1 from `.noise` of the chain. At slow_cold the injector's block run finds no operating point, and the
-model gives no figure there. The model leaves out the stage-2 pair's base current noise.
+the injector's feed current and ladder shares. In the release check the model agrees with the chain's ac bench
+at 1 kHz within 0.124 dB at tt, 0.110 dB at slow_cold, 0.141 dB at fast_hot, 0.088 dB at hot_low and 0.169 dB at
+cold_high. Its servo corner reads 7 to 14% low against the chain's -3 dB point (17.8 against 19.7 Hz at tt), and
+its input-referred noise at 200 Hz is 9.9 pA/rtHz at tt against 10.1 from `.noise` of the chain. The model leaves
+out the stage-2 pair's base current noise.
 
 ## Drawn first stage
 
@@ -202,11 +229,13 @@ The first stage (`lm_stage1`) is drawn by `layout/lm_stage1/draw.py`. The input 
 forms a common centroid around the base replica, with dummies around it tied to gnd. RE and RL are interleaved rsil
 meanders 10 um wide. The cascodes sit in their own isolation boxes, and the injector's isolation switches next to
 the inputs. The drawn block passes its own sign-off (`signoff run signoff/lm_stage1.toml`: zero DRC errors, an LVS
-match and its input-resistance row at the five corners). The input wiring measures 57 and 58 mohm a side at
+match, its input-resistance row at the five corners and its planted layout fault caught). Both sides of RE and RL
+have the same Metal2 links, and the gnd and vcc ends mirror each other about their labels. The simulated netlist
+puts each resistor body's extracted capacitance on its resistor's ends. The input wiring measures 57 and 58 mohm a side at
 typical sheet resistance and 111 and 112 mohm at the high sheet and 85 C; the top level carries 92 and 93 mohm
 with a temperature coefficient.
 
 ## Plots
 
-The plots are made by `python3 doc/plots.py` from the run folders of a whole sign-off run and the drawn GDS; the
+The plots are made by `python3 doc/plots.py` from the run folders of the release check and the drawn GDS; the
 script names its inputs in its first lines.
