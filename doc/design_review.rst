@@ -310,7 +310,7 @@ the headroom near vcc, leakage at 85 C, overload wind-up or start-up latch state
        devices hold no offset. ``make review-startup`` (20 mismatch samples, ``doc/review/startup.txt``): at
        tt every sample reached, in 47 to 748 ms; at cold_high 19 of 20 reached once the bench had its
        time-step marks (15 of 20 had stopped on a time step near 9 ms before them), and the twentieth found no
-       reference operating point. This round's rerun is row D1 below.
+       reference operating point. This record's rerun is row B6 below.
 
 Review of the drawn stage's landing
 -----------------------------------
@@ -416,4 +416,6 @@ come from ``doc/review/release.txt`` (``signoff run --release`` on both configur
      - ``make review-psrr`` and ``make review-startup`` on this record's circuit (``doc/review/psrr.txt``,
        ``doc/review/startup.txt``). The psrr samples at tt are not the same draws as before (the loop currents
        of the same sample numbers differ), and spread from 8.4 to 88 mV/V at 1 kHz, median 38, against 1.4 to 84
-       before; stage 2's output ripple still sets each figure, about 36 times over.
+       before; stage 2's output ripple still sets each figure, about 36 times over. Power-up under mismatch:
+       20 of 20 samples reached at tt (53 to 500 ms) and 20 of 20 at cold_high (44 to 438 ms), cold_high
+       sample 3's reference operating point included.

@@ -81,7 +81,7 @@ ran. The noise figures are from ngspice `.noise` with the loop as the source.
 | Supply rejection | 1 kHz, nominal devices | at most 10 mV/V | 0.0077 mV/V | cold_high | psrr ac, stage 1 extracted |
 | Supply rejection | 1 kHz, 20 samples at tt | none | 8.4 to 88 mV/V, median 38 | tt | psrr ac, stage 1 extracted (`make review-psrr`) |
 | Power-up | vcc from 0 in 10 us, nominal devices | reaches the operating point | reached in 12 to 16 us | all | startup transient, stage 1 extracted |
-| Power-up | the same, 20 samples | none | SEE_STARTUP | tt, cold_high | startup transient, stage 1 extracted (`make review-startup`) |
+| Power-up | the same, 20 samples | none | reached in 53 to 500 ms at tt and 44 to 438 ms at cold_high, 20 of 20 each | tt, cold_high | startup transient, stage 1 extracted (`make review-startup`) |
 | Model against the chain | transimpedance at 1 kHz | at most 0.5 dB | 0.169 dB | cold_high | model from block runs |
 
 The THD stretch row is missed at hot_low and fast_hot by under 1 dB. The output offset has no limit in the
@@ -200,7 +200,10 @@ differential. This is listed as open.
 At power-up (the startup bench: vcc, the reference and the pins ramp from zero in 10 us, with the loop across the
 input, test low and trim at code 8) the chain reaches its operating point with nominal devices within 12 to 16 us
 at every corner (release check). Under mismatch the servo first has to null the offset that the loop's DC short
-leaves across the input pair. STARTUP_TEXT
+leaves across the input pair. The outputs then settle within 10 mV of their operating point in 53 to 500 ms over
+20 samples at tt, and in 44 to 438 ms over 20 samples at cold_high (`doc/review/startup.txt`, make
+review-startup). The servo's integrator slews at tens of picoamps, which sets these times, and its next revision
+addresses them.
 
 No npn13G2 sees more than 1.367 V collector-emitter at any corner, through a clipped 1 kHz sine at the output and
 a 2 mA, 100 us current impulse into the input (the vce bench), nor 1.476 V at the end trim codes (vcetrim). Every
