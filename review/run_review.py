@@ -13,6 +13,7 @@ import re
 import subprocess
 import sys
 import tomllib
+from collections import Counter, defaultdict
 from pathlib import Path
 
 import numpy as np
@@ -269,16 +270,13 @@ def op_stage(log):
 
 def count_table(logs, label):
     """Rows of how the operating points in these run logs were reached, by bench and corner."""
-    counts = {}
+    counts = defaultdict(Counter)
     for bench, corner, log in logs:
-        stage = op_stage(log.read_text(errors="replace"))
-        counts.setdefault((bench, corner), {}).setdefault(stage, 0)
-        counts[(bench, corner)][stage] += 1
+        counts[(bench, corner)][op_stage(log.read_text(errors="replace"))] += 1
     lines = [f"{label:22s}{'corner':11s} runs  direct  dynamic gmin  true gmin  source stepping  transient op  none"]
-    totals = {}
+    totals = Counter()
     for (bench, corner), stages in sorted(counts.items()):
-        for stage, number in stages.items():
-            totals[stage] = totals.get(stage, 0) + number
+        totals.update(stages)
         cells = [stages.get(stage, 0) for stage, _ in OP_STAGES] + [stages.get("no operating point", 0)]
         lines.append(f"{bench:22s}{corner:11s}{sum(cells):5d} {cells[0]:7d} {cells[1]:13d} {cells[2]:10d} "
                      f"{cells[3]:16d} {cells[4]:13d} {cells[5]:5d}")

@@ -120,12 +120,12 @@ def owners(resistors, capacitors, bodies):
                 coupling[body][net] += farads
     fits = {}
     for body in bodies:
-        ranked = sorted(coupling[body].values(), reverse=True)
+        order = sorted(coupling[body], key=lambda net: -coupling[body][net])
+        ranked = [coupling[body][net] for net in order]
         fits[body] = []
         for resistor in resistors:
             own = {net for net in resistor[1:3] if net not in bulk}
-            strongest = sorted(coupling[body], key=lambda net: -coupling[body][net])[:len(own)]
-            if not own or set(strongest) != own:
+            if not own or set(order[:len(own)]) != own:
                 continue
             if len(ranked) > len(own) and ranked[len(own)] >= ranked[len(own) - 1]:
                 continue
