@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG = signoff/laumag.toml
 STAGE1 = signoff/lm_stage1.toml
 
-.PHONY: run test pytest signoff pending tables netlist review review-noise review-dcmap review-iref review-servo-range review-trim layout crossings review-opcount review-psrr review-startup
+.PHONY: run test pytest signoff pending tables netlist review review-noise review-dcmap review-iref review-servo-range review-trim layout crossings review-opcount review-psrr review-startup review-ramps
 
 run: netlist
 	signoff sim $(CONFIG) tran --corner tt
@@ -53,6 +53,10 @@ review-psrr:
 # power-up with 20 mismatch samples at tt and cold_high, so the servo has an offset to null
 review-startup:
 	$(PYTHON) review/run_review.py startup
+
+# power-up at several supply ramps, 8 us to 1 ms, at the five corners
+review-ramps:
+	$(PYTHON) review/run_review.py ramps
 
 # how the operating points of the last whole sign-off's sampled runs were reached
 review-opcount:

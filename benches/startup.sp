@@ -1,18 +1,19 @@
 Laumag power-up from zero supply, loop across the input, test low, trim at mid code
-.param pin_test=0 pin_code=0
+.param pin_test=0 pin_code=0 ramp=10u
 .include $ROOT/ip/laumag.spice
 .include $ROOT/benches/loop.spice
+.include $ROOT/benches/hbt_nodes.spice
 
-* supply, reference and pins ramp together in 10 us
+* supply, reference and pins ramp together in 10 us (ramp)
 * The dc values give the reference operating point; the transient starts from zero (uic).
-Vcc     vcc 0 dc {vdd} pwl(0 0 10u {vdd})
-Iref    0 iref dc 10u pwl(0 0 10u 10u)
+Vcc     vcc 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+Iref    0 iref dc 10u pwl(0 0 {ramp} 10u)
 Vtest   test_drive 0 0
 Rtest   test_drive test 1k
 Vtr0    trim0_drive 0 0
 Vtr1    trim1_drive 0 0
 Vtr2    trim2_drive 0 0
-Vtr3    trim3_drive 0 dc {vdd} pwl(0 0 10u {vdd})
+Vtr3    trim3_drive 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 Rtr0    trim0_drive trim0 1k
 Rtr1    trim1_drive trim1 1k
 Rtr2    trim2_drive trim2 1k
@@ -35,14 +36,15 @@ Cloadp  outp 0 10p
 Cloadn  outn 0 10p
 Rload   outp outn 20k
 
+* the chain tied as in laumag, so that every npn13G2 node has the name the vce benches map
 Xdut vcc 0 inp inn outp outn iref test code0 code1 code2 code3 code4 code5
-+ trim0 trim1 trim2 trim3 laumag
++ trim0 trim1 trim2 trim3 injp injn injp injn outp outn laumag_chain
 
 .control
 set num_threads=1
 op
 write startup_op.raw v(outp) v(outn)
 tran 10u 1.5 0 2m uic
-write startup.raw v(outp) v(outn) v(vcc)
+write startup.raw all
 .endc
 .end

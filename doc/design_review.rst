@@ -110,7 +110,7 @@ Review of the plan
      - The tran bench steps bit 5 alone (codes 16 and 48, 320 nA, about 0.55 V at the output at tt). Each bit
        is a project row (inj_bit0 to inj_bit5, 10 nA times 2^n within 5%, 20 samples).
      - Release check (``doc/review/release.txt``): all six bit rows met over 100 samples, every sample run; bit 0
-       from 9.79 to 10.28 nA, bit 5 from 316.9 to 323.9 nA. The iref mirrors were lengthened to L = 10 um and the
+       from 9.76 to 10.30 nA, bit 5 from 316.7 to 324.4 nA. The iref mirrors were lengthened to L = 10 um and the
        injector's bias sink cascoded for it (bit 0 had reached 10.71 nA).
    * - 2.2
      - Stage-3 VCE over 1.5 V cold once the trim moves c2.
@@ -199,12 +199,12 @@ impulse run.
      - Wire and pin loads on every control net (100 fF on each code, test and trim pin, 60 fF on isolate,
        10 to 20 fF on buffer nets). Make-before-break steering from cross-coupled NOR gates. The termination
        split between the two buses, so neither bus floats behind the weak isolation switch at the cold
-       corners. Soft-start code edges (0.1 ns to 1%, still 10 ns through 1 kohm) and the chain-level fixes of
+       corners. Soft-start code edges (0.02 ns to 0.2% and 0.1 ns to 1%, still 10 ns through 1 kohm) and the chain-level fixes of
        ``doc/notes/inj_corners.md``.
      - The inj bench no longer stops on a code edge: in the last release check before this record's (20 samples
        at each of the five corners) every transient that found its operating point ran to the end, but 3 of
        the 100 samples at slow_cold found no operating point, a separate fault (row D1). In this record's
-       release check all 100 ran (full scale 624.1 to 635.6 nA).
+       release check all 100 ran (full scale 624.1 to 637.2 nA).
    * - R4
      - Injector bit 0 reached 10.4975 nA at slow_cold against 10.5 nA, with about 2% systematic excess.
      - serious
@@ -213,7 +213,7 @@ impulse run.
        share, so the excess piled up at bit 0. Legs are now eight units and rungs four, which cuts bit 0's
        excess to about 0.2% at the same gate area.
      - inj bench, signoff sim, 100 samples over the five corners, when this was mended: bit 0 from 9.80 to
-       10.25 nA, nominal 10.02 to 10.05 nA. This record's release check: 9.79 to 10.28 nA over 100 samples.
+       10.25 nA, nominal 10.02 to 10.05 nA. This record's release check: 9.76 to 10.30 nA over 100 samples.
    * - R5
      - The 2 mA impulse alone stopped the simulation at hot_low and cold_high; the vce bench passed there only
        because its sine ran first. Stages 2 and 3 saturate in overload.
@@ -345,7 +345,8 @@ come from ``doc/review/release.txt`` (``signoff run --release`` on both configur
        stepping, tightest step 2.8% between 3e-8 and 2e-7 S. ``signoff sim`` inj at slow_cold and fast_hot: 20
        of 20 each; trim at all five corners: 100 of 100. ``make review-opcount`` (``doc/review/opcount.txt``):
        every one of the release check's 281 ngspice runs reached its operating point by direct iteration or
-       dynamic gmin stepping, and so did 100 of 100 psrr samples at slow_cold and 100 of 100 at cold_high. Still marginal and not mended: the injector ladder comes up leg by leg between 3e-10 and
+       dynamic gmin stepping, and so did 100 of 100 psrr samples at slow_cold and 99 of 100 at cold_high (sample
+       97 finds none, with the power-up aid of row B7 held off as well; listed as open). Still marginal and not mended: the injector ladder comes up leg by leg between 3e-10 and
        1e-9 S, where gmin steps fall to 0.08%.
    * - D2
      - The crossings record was made before every HBT had ``selft=0``.
@@ -374,15 +375,15 @@ come from ``doc/review/release.txt`` (``signoff run --release`` on both configur
      - Project rows from the trim run that ``out_cm`` makes, 20 samples at every corner: every step between
        adjacent codes of one sign and 5 to 15 mV (trim_step_min, trim_step_max), and the span from code 0 to 15
        at least 120 mV (trim_span). A step of the wrong sign makes both step figures fail.
-     - Release check, 100 samples: steps 8.76 to 11.54 mV, span 147.1 to 167.9 mV, none reversed. pytest cases
+     - Release check, 100 samples: steps 8.69 to 11.45 mV, span 147.4 to 169.5 mV, none reversed. pytest cases
        for a dead trim, one bit of the wrong sign, a non-monotonic trim and both slopes.
    * - B3
      - The differential output offset was not stated (ten samples at tt gave -23.7 to +32.3 mV).
      - serious
      - The trim bench prints outp - outn at code 8 in every sample (offset_mid). No row, because its repair is
        in the servo's next revision. The datasheet gives it at every corner.
-     - Release check, 20 samples a corner: -23.1 to +41.4 mV at tt (sigma 18.9 mV), widest -24.5 to +43.3 mV
-       at cold_high (sigma 20.2 mV).
+     - Release check, 20 samples a corner: -34.5 to +40.0 mV at tt (sigma 20.7 mV), widest -37.0 to +43.4 mV
+       at cold_high (sigma 22.9 mV).
    * - B4
      - In the drawn stage RE's p side had five Metal2 jumpers against four on the n side and RL three against
        two (about 4.9 ohm, 0.39%, on RE and 0.65% on RL), and the supply ends were not mirrored about their
@@ -404,8 +405,8 @@ come from ``doc/review/release.txt`` (``signoff run --release`` on both configur
      - minor
      - The first inverter of each code buffer is a NAND with testp, so with test low every bit stays on busn
        and the code pins have no effect (``doc/notes/inj_isolation.md``).
-     - Isolation bench (``signoff sim review/blocks.toml isolation``, nominal): the buses move 0.018 mV at tt,
-       0.051 mV at fast_hot and 0.062 mV at hot_low; the tone reaching the input is at the bench's floor of a
+     - Isolation bench (``signoff sim review/blocks.toml isolation``, nominal): the buses move 0.017 mV at tt,
+       0.052 mV at fast_hot and 0.060 mV at hot_low; the tone reaching the input is at the bench's floor of a
        few fA. ``signoff sim`` of inj (20 samples) and tran at tt gave the same figures before and after the change.
    * - B6
      - Rows 2.1, R3, 10, 11 and S4 of this record disagreed with the runs, and the datasheet gave supply
@@ -415,7 +416,12 @@ come from ``doc/review/release.txt`` (``signoff run --release`` on both configur
        ones.
      - ``make review-psrr`` and ``make review-startup`` on this record's circuit (``doc/review/psrr.txt``,
        ``doc/review/startup.txt``). The psrr samples at tt are not the same draws as before (the loop currents
-       of the same sample numbers differ), and spread from 8.4 to 88 mV/V at 1 kHz, median 38, against 1.4 to 84
-       before; stage 2's output ripple still sets each figure, about 36 times over. Power-up under mismatch:
-       20 of 20 samples reached at tt (53 to 500 ms) and 20 of 20 at cold_high (44 to 438 ms), cold_high
+       of the same sample numbers differ), and spread from 2.0 to 112 mV/V at 1 kHz, median 20, against 1.4 to 84
+       before; stage 2's output ripple still sets each figure, about 37 times over. Power-up under mismatch:
+       20 of 20 samples reached at tt (49 to 584 ms) and 20 of 20 at cold_high (30 to 524 ms), cold_high
        sample 3's reference operating point included.
+   * - B7
+     - A 10 us power-up put 2.65 V collector-emitter on XQv at cold_high.
+     - serious
+     - Power-up aid in lm_bias; dump sink from iref (``doc/notes/powerup_vce.md``).
+     - startup_vce row, every corner: 1.358 V worst (cold_high).

@@ -78,13 +78,21 @@ XCpl    pls vcc cap_cmim w=40u l=40u
 * injector dump node, one VBE below vbase at 2 uA
 XQd     dd vbase dump gnd npn13G2 Nx=1 selft=0
 XMdd    vcc vcc dd gnd sg13_hv_nmos w=10u l=1u              ; one VGS off the collector (VCE below 1.5 V at 3.63 V), wide enough to feed XQd when it catches dump at power-up
-XMnd    dump nve gnd gnd sg13_hv_nmos w=0.7u l=5u           ; about 2 uA
+XMnd    dump iref gnd gnd sg13_hv_nmos w=5u l=10u           ; 2 uA, a fifth of the iref diode; on with the reference, so the ladder cannot lift dump over a low vbase at power-up
 
 * vcg start-up
 * The stage-1 cascode-gate line has no feed of its own until vbase is up, and while it is low the pair
 * saturates and holds vbase, pve and vcg down. This device feeds ve from pve until ve nears its level,
 * then carries under 10 nA.
 XMsu    pve vcas ve gnd sg13_hv_nmos w=1u l=4u
+
+* power-up aid for pve
+* vbase waits for the cascode-gate line, which waits for pve, which waits for XQv, so on its own the bias
+* comes up only near full supply, and vcc climbs across every follower hung from vbase. This device lifts ev
+* to about one VGS under vcas once the reference is up, so pve, its mirrors and vcg start with it. Its
+* current runs through XRv as XQv's does, so pve never carries more than VE/XRv. Once vbase is up it is
+* subthreshold and only takes a share of XQv's emitter current (1 nA at fast_hot, 0.3 uA at cold_high).
+XMsa    pve vcas ev gnd sg13_hv_nmos w=10u l=1u
 
 * wire estimates
 Cw_vbase vbase gnd 200f

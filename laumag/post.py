@@ -320,13 +320,21 @@ STARTUP_BAND = 10e-3
 
 
 def startup():
-    """Whether the outputs reach the operating point after power-up, and when.
+    """Largest VCE through power-up, and whether and when the outputs reach the operating point.
 
     Both the differential and the common mode must end within 10 mV of the
     fresh operating point at full supply; the time is the later of the two.
     """
     reference = rawfile.read_plot(run_folder() / "startup_op.raw", "op")
     plot = rawfile.read_plot(run_folder() / "startup.raw", "tran")
+
+    largest, smallest_vbe, _ = hbt_extremes(plot)
+    vce_max, vce_name = max(largest)
+    vbe_min, vbe_name = min(smallest_vbe)
+    figure("vce_max", measure.worst([value for value, _ in largest], "max"))
+    figure("vbe_min", vbe_min)
+    print(f"largest VCE {vce_max:.3f} V at {vce_name}; most negative VBE {vbe_min:.3f} V at {vbe_name}")
+
     reference_p, reference_n = (float(np.real(reference[f"v({net})"][0])) for net in ("outp", "outn"))
     outp, outn = node(plot, "outp"), node(plot, "outn")
     times = []

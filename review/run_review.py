@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Design-review runs on the transistor chain, written to doc/review/.
 
-    python3 review/run_review.py noise|dcmap|iref|servo_range|crossings|opcount|psrr|startup [--corner NAME ...]
+    python3 review/run_review.py noise|dcmap|iref|servo_range|crossings|opcount|psrr|startup|ramps [--corner NAME ...]
 
 Each run builds a plain ngspice deck from the bench fixtures, with the corner
 libraries that the sign-off uses, and runs it in build/review/RUN_CORNER.
@@ -326,10 +326,12 @@ def opcount(selected, folder=REPO / "build" / "signoff" / "laumag" / "spec"):
     return lines
 
 
-def signoff_sim(config, bench, corners, samples, folder):
+def signoff_sim(config, bench, corners, samples, folder, at=None):
     """One signoff sim run of a bench in its own folder; its printed lines, less the closing remark."""
     command = ["signoff", "sim", config, bench, "--corner", corners, "--samples", str(samples),
                "-j", os.environ.get("REVIEW_JOBS", "4"), "--out", str(folder.relative_to(REPO))]
+    if at is not None:
+        command += ["--at", at]
     result = subprocess.run(command, cwd=REPO, capture_output=True, text=True, timeout=NGSPICE_TIMEOUT * 4)
     lines = [line for line in (result.stdout + result.stderr).splitlines()
              if line.strip() and not line.startswith("Not a sign-off")]
@@ -376,7 +378,24 @@ def startup(selected, samples=20):
         for sample in range(1, samples + 1):
             log = folder / "spec" / "startup" / f"{name}_sample_{sample}" / "post.log"
             text = log.read_text(errors="replace") if log.exists() else "no post log (the run stopped)\n"
-            lines.append(f"  sample {sample:2d}: " + "; ".join(text.split("\n")[:3]).strip("; "))
+            lines.append(f"  sample {sample:2d}: " + "; ".join(line for line in text.splitlines() if line))
+    return lines
+
+
+# supply ramps from zero to full, the startup bench's ramp parameter
+RAMPS = "8u,9u,10u,20u,100u,1m"
+
+
+def ramps(selected):
+    """Power-up with the supply, the reference and the pins ramping in each of RAMPS, nominal devices."""
+    status, output = signoff_sim("signoff/laumag.toml", "startup", ",".join(selected), 0,
+                                 BUILD / "ramps", at=f"ramp={RAMPS}")
+    if status != 0 and not output:
+        raise ReviewError(f"signoff sim of the ramps exited {status} with no output")
+    lines = list(output)
+    for log in sorted((BUILD / "ramps" / "spec" / "startup").glob("*/post.log")):
+        largest = [line for line in log.read_text(errors="replace").splitlines() if line.startswith("largest")]
+        lines.append(f"  {log.parent.name}: " + (largest[0] if largest else "no figures (the run stopped)"))
     return lines
 
 
@@ -405,6 +424,7 @@ RUNS = {"noise": (noise, ["tt", "hot_low"]),
         "crossings": (crossings, list(CROSSING_CORNERS)),
         "psrr": (psrr, ["tt"]),
         "startup": (startup, ["tt", "cold_high"]),
+        "ramps": (ramps, None),
         "opcount": (opcount, None),
         "servo_range": (servo_range, ["cold_high"]),
         "dcmap": (dcmap, None),
@@ -414,6 +434,8 @@ RUNS = {"noise": (noise, ["tt", "hot_low"]),
 SOURCES = {"crossings": "first stage extracted, other blocks schematic",
            "psrr": "signoff sim of the psrr bench, first stage extracted, other blocks schematic",
            "startup": "signoff sim of the startup bench with mismatch, first stage extracted, other blocks schematic",
+           "ramps": "signoff sim of the startup bench at each supply ramp, nominal devices, first stage extracted, "
+                    "other blocks schematic",
            "opcount": "run logs of the last whole sign-off and signoff sim of the psrr bench with 100 samples "
                       "(first stage extracted)"}
 

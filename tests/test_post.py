@@ -58,21 +58,32 @@ def write_real_raw(path, plotname, scale_name, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_startup(folder, final_offset):
-    """Outputs that settle with a 30 ms time constant onto the operating point plus final_offset."""
+def write_startup(folder, final_offset, peaks=()):
+    """Outputs that settle with a 30 ms time constant onto the operating point plus final_offset.
+
+    Every other mapped node sits at 1 V, so the HBTs with a grounded emitter (bias qa and q3) see 1 V
+    collector-emitter. peaks lists (node, volts, time) steps of one point added to a node.
+    """
     time = np.linspace(1e-7, 1.5, 3001)
     settle = np.exp(-time / 30e-3)
     outp = 1.655 + 0.4 * settle + final_offset
     outn = 1.653 - 0.4 * settle
-    write_real_raw(folder / "startup.raw", "Transient Analysis", "time",
-                   {"time": time, "v(outp)": outp, "v(outn)": outn})
+    columns = {"time": time, "v(outp)": outp, "v(outn)": outn}
+    for _, *nets in post.HBTS:
+        for net in nets:
+            columns.setdefault(f"v({net})", np.ones_like(time))
+    columns.pop("v(0)", None)
+    for net, volts, when in peaks:
+        columns[f"v({net})"] = columns[f"v({net})"].copy()
+        columns[f"v({net})"][np.searchsorted(time, when)] += volts
+    write_real_raw(folder / "startup.raw", "Transient Analysis", "time", columns)
     write_real_raw(folder / "startup_op.raw", "Operating Point", "v(outp)",
                    {"v(outp)": [1.655], "v(outn)": [1.653]})
 
 
-def run_startup(folder, final_offset, monkeypatch, capsys):
+def run_startup(folder, final_offset, monkeypatch, capsys, peaks=()):
     """Figures that post.startup prints for a synthetic settling."""
-    write_startup(folder, final_offset)
+    write_startup(folder, final_offset, peaks)
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     post.startup()
     return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
@@ -91,6 +102,38 @@ def test_startup_that_ends_off_the_operating_point_is_not_reached(tmp_path, monk
     assert "t_start_ms" not in printed
 
 
+def test_startup_vce_of_flat_nodes_is_the_grounded_emitters(tmp_path, monkeypatch, capsys):
+    printed = run_startup(tmp_path, 0.0, monkeypatch, capsys)
+    assert float(printed["vce_max"]) == pytest.approx(1.0)
+
+
+# a one-point rise on qv's collector early in the ramp and on the stage-3 follower's collector late in
+# the run, the larger one first in the device list and then last
+@pytest.mark.parametrize("qv_rise, follower_vce, largest", [(1.65, 1.4, 1.65), (0.2, 1.8, 1.8)])
+def test_startup_vce_is_the_largest_peak_in_either_order(tmp_path, monkeypatch, capsys,
+                                                         qv_rise, follower_vce, largest):
+    # the follower's emitter is outp, 1.655 V by the end of the run
+    peaks = (("xdut.xbias.cv", qv_rise, 8e-6), ("xdut.xstage3.kp", follower_vce + 1.655 - 1.0, 1.4))
+    printed = run_startup(tmp_path, 0.0, monkeypatch, capsys, peaks)
+    assert float(printed["vce_max"]) == pytest.approx(largest, abs=1e-4)
+
+
+def test_startup_names_the_device_of_the_largest_vce(tmp_path, monkeypatch, capsys):
+    write_startup(tmp_path, 0.0, (("xdut.xbias.cv", 1.65, 8e-6),))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.startup()
+    assert "largest VCE 1.650 V at bias qv" in capsys.readouterr().out
+
+
+def test_startup_without_an_hbt_node_fails(tmp_path, monkeypatch):
+    write_startup(tmp_path, 0.0)
+    text = (tmp_path / "startup.raw").read_text().replace("v(xdut.xbias.cv)", "v(xdut.xbias.cw)")
+    (tmp_path / "startup.raw").write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(post.PostError):
+        post.startup()
+
+
 def test_startup_with_a_truncated_run_fails(tmp_path, monkeypatch):
     write_startup(tmp_path, 0.0)
     text = (tmp_path / "startup.raw").read_text()
@@ -98,6 +141,12 @@ def test_startup_with_a_truncated_run_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(rawfile.RawFileError):
         post.startup()
+
+
+@pytest.mark.parametrize("deck", ["vce.sp", "vcetrim.sp", "startup.sp"])
+def test_vce_benches_include_the_node_list(deck):
+    text = (Path(__file__).resolve().parents[1] / "benches" / deck).read_text()
+    assert ".include $ROOT/benches/hbt_nodes.spice" in text
 
 
 def test_vce_benches_save_every_mapped_node():

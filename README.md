@@ -48,8 +48,8 @@ corner is named. `doc/datasheet.md` gives the same figures with their conditions
 | f_low | at most 50 Hz | 36.7 (tt 19.7) | cold_high | stage 1 extracted |
 | f_high | at least 30 kHz | 278.3 | hot_low | stage 1 extracted |
 | rin_1k | at most 100 ohm | 84.4 (tt 51.9) | hot_low | stage 1 extracted |
-| out_cm after trim | within +-50 mV | -5.0 to +5.5 mV over 100 samples | all, 20 samples | stage 1 extracted |
-| inj_fs | 598.5 to 661.5 nA | 624.1 to 635.6 over 100 samples | slow_cold, cold_high | stage 1 extracted |
+| out_cm after trim | within +-50 mV | -4.9 to +5.0 mV over 100 samples | all, 20 samples | stage 1 extracted |
+| inj_fs | 598.5 to 661.5 nA | 624.1 to 637.2 over 100 samples | slow_cold, cold_high | stage 1 extracted |
 | power | at most 16 mW | 10.90 | tt | stage 1 extracted |
 | vce_max | at most 1.5 V | 1.367 | slow_cold | stage 1 extracted |
 | ve1_min | at least 1.1 V | 1.212 | cold_high | stage 1 extracted |
@@ -58,13 +58,14 @@ corner is named. `doc/datasheet.md` gives the same figures with their conditions
 | thd (stretch) | at most -50 dBc | -49.2 at hot_low and -49.9 at fast_hot, missed (tt -55.4) | hot_low | stage 1 extracted |
 | model_zt | at most 0.5 dB | 0.169 | cold_high | model from block runs against the chain |
 | model_f_low_tt (project row) | at most 50 Hz | 17.8 (chain's f_low 19.7) | tt | model from block runs |
-| inj_bit0 to inj_bit5 (project rows) | 10 nA x 2^n within 5% | bit 0: 9.79 to 10.28 nA over 100 samples | slow_cold, cold_high | stage 1 extracted |
+| inj_bit0 to inj_bit5 (project rows) | 10 nA x 2^n within 5% | bit 0: 9.76 to 10.30 nA over 100 samples | slow_cold, cold_high | stage 1 extracted |
 | vce_trim (project row) | at most 1.5 V | 1.476 | cold_high | stage 1 extracted |
 | psrr_1k (project row) | at most 10 mV/V | 0.0077 (nominal devices) | cold_high | stage 1 extracted |
-| startup, startup_tt (project rows) | reached | reached at every corner, 12 to 16 us (nominal devices) | all | stage 1 extracted |
+| startup, startup_tt (project rows) | reached | reached at every corner, 12 to 14 us (nominal devices) | all | stage 1 extracted |
+| startup_vce (project row) | at most 1.5 V | 1.358 through a 10 us power-up (nominal devices) | cold_high | stage 1 extracted |
 | phase_f_low (project row) | 30 to 60 deg | 45.0 to 45.2 | all | stage 1 extracted |
-| trim_step_min, trim_step_max (project rows) | 5 to 15 mV a step, all of one sign | 8.76 to 11.54 mV over 100 samples | hot_low, fast_hot | stage 1 extracted |
-| trim_span (project row) | at least 120 mV | 147.1 mV | hot_low | stage 1 extracted |
+| trim_step_min, trim_step_max (project rows) | 5 to 15 mV a step, all of one sign | 8.69 to 11.45 mV over 100 samples | hot_low, fast_hot | stage 1 extracted |
+| trim_span (project row) | at least 120 mV | 147.4 mV | hot_low | stage 1 extracted |
 | stage1_rin (`signoff/lm_stage1.toml`) | at most 100 ohm | 84.3 | hot_low | extracted |
 
 The drawn first stage passes its own sign-off: zero DRC errors, an LVS match, its block row, and the planted
@@ -81,8 +82,9 @@ check was reached.
 
 Some figures are still open and stand in `signoff/pending`, which CI prints. The THD stretch row is missed at
 hot_low and fast_hot by under 1 dB. Under mismatch the supply rejection is far worse than the nominal row shows
-(`doc/review/psrr.txt`), and a power-up that has to null a mismatch offset takes hundreds of milliseconds
-(`doc/review/startup.txt`). The design review record is in `doc/design_review.rst`, and design failures met on
+(`doc/review/psrr.txt`). A power-up that has to null a mismatch offset takes hundreds of milliseconds, and in one
+of 20 samples at cold_high it puts 1.557 V collector-emitter on the stage-3 pair (`doc/review/startup.txt`). One
+of 100 extra psrr samples at cold_high finds no operating point (`doc/review/opcount.txt`). The design review record is in `doc/design_review.rst`, and design failures met on
 the way are in `doc/notes/`.
 
 ## Use
@@ -111,9 +113,10 @@ and `make test` call) then writes `build/extracted/lm_stage1_sim.spice`, Magic's
 HBT and each resistor body's capacitance moved onto its resistor's ends, which the chain simulates. Other targets: `make tables`
 regenerates the sizing tables in `sizing/tables/`, `make review` writes the design-review runs to `doc/review/`
 (noise contributions, DC map of every HBT, iref at +-3%, servo range), and `make crossings`, `make review-psrr`,
-`make review-startup` and `make review-opcount` write the crossings beyond the sign-off corners, the supply
-rejection and the power-up time under mismatch, and how the last whole sign-off and 100 psrr samples at
-slow_cold and cold_high reached their operating points. The block benches (`benches/blocks/`,
+`make review-startup`, `make review-ramps` and `make review-opcount` write the crossings beyond the sign-off
+corners, the supply rejection and the power-up time and largest VCE under mismatch, the power-up at supply ramps
+from 8 us to 1 ms, and how the last whole sign-off and 100 psrr samples at slow_cold and cold_high reached their
+operating points. The block benches (`benches/blocks/`,
 `benches/stage1_rin.sp`) and the injector's isolation bench (`benches/isolation.sp`) run through `signoff sim review/blocks.toml
 BENCH --corner NAME` at any corner of the sign-off or of the crossings.
 

@@ -40,6 +40,7 @@ The IP has no clocked logic.
 | Parameter | Range |
 |---|---|
 | supply vcc | 2.97 to 3.63 V |
+| supply ramp from zero | 10 us or longer, with the reference current rising alongside |
 | junction temperature | -40 to 85 C |
 | reference current into iref | 10 uA |
 | source | a loop of 10 ohm in series with 100 mH across inp and inn |
@@ -65,23 +66,25 @@ ran. The noise figures are from ngspice `.noise` with the loop as the source.
 | Phase at the low -3 dB point | through 10 Mohm, servo closed | 30 to 60 deg | 45.0 to 45.2 deg | all | ac, stage 1 extracted |
 | High -3 dB point | through 10 Mohm | above 30 kHz | 278.3 kHz | hot_low | ac, stage 1 extracted |
 | Differential input resistance | 1 kHz | at most 100 ohm | 84.4 (tt 51.9) | hot_low | ac, stage 1 extracted |
-| Output common mode after trim | code chosen at each corner, 20 samples | within +-50 mV | -5.0 to +5.5 mV | fast_hot | trim transient, stage 1 extracted |
-| Trim step | adjacent codes, 20 samples | 5 to 15 mV, all of one sign | 8.76 to 11.54 mV | hot_low, fast_hot | trim transient, stage 1 extracted |
-| Trim span | code 0 to code 15, 20 samples | at least 120 mV | 147.1 to 167.9 mV | hot_low | trim transient, stage 1 extracted |
-| Differential output offset | trim code 8, 20 samples | none | -24.5 to +43.3 mV (sigma 17.1 to 20.2 mV) | cold_high | trim transient, stage 1 extracted |
-| Injector full scale | code 63 against code 0, 20 samples | 598.5 to 661.5 nA | 624.1 to 635.6 nA | slow_cold, cold_high | inj transient, stage 1 extracted |
-| Injector bit 0 | 20 samples | 9.5 to 10.5 nA | 9.79 to 10.28 nA | slow_cold, cold_high | inj transient, stage 1 extracted |
+| Output common mode after trim | code chosen at each corner, 20 samples | within +-50 mV | -4.9 to +5.0 mV | cold_high | trim transient, stage 1 extracted |
+| Trim step | adjacent codes, 20 samples | 5 to 15 mV, all of one sign | 8.69 to 11.45 mV | hot_low, fast_hot | trim transient, stage 1 extracted |
+| Trim span | code 0 to code 15, 20 samples | at least 120 mV | 147.4 to 169.5 mV | hot_low | trim transient, stage 1 extracted |
+| Differential output offset | trim code 8, 20 samples | none | -37.0 to +43.4 mV (sigma 18.0 to 22.9 mV) | cold_high | trim transient, stage 1 extracted |
+| Injector full scale | code 63 against code 0, 20 samples | 598.5 to 661.5 nA | 624.1 to 637.2 nA | slow_cold, cold_high | inj transient, stage 1 extracted |
+| Injector bit 0 | 20 samples | 9.5 to 10.5 nA | 9.76 to 10.30 nA | slow_cold, cold_high | inj transient, stage 1 extracted |
 | Supply power | typical | at most 16 mW | 10.90 mW | tt | power bench, stage 1 extracted |
 | Largest VCE of any npn13G2 | clipped sine and 2 mA input impulse | at most 1.5 V | 1.367 V | slow_cold | vce transient, stage 1 extracted |
 | Largest VCE at the end trim codes | clipped sine | at most 1.5 V | 1.476 V | cold_high | vcetrim transient, stage 1 extracted |
+| Largest VCE through power-up | vcc from 0 in 10 us, nominal devices | at most 1.5 V | 1.358 V | cold_high | startup transient, stage 1 extracted |
 | First-stage emitter level | | at least 1.1 V | 1.212 V | cold_high | vce transient, stage 1 extracted |
 | Transimpedance in test mode | codes 16 and 48 at 1 kHz | at least 1.0 mV/nA | 1.328 (tt 1.774) | hot_low | tran, stage 1 extracted |
 | Servo phase margin | loop broken at the servo's attenuator inputs | at least 60 deg | 89.3 deg | cold_high | servo ac, stage 1 extracted |
 | THD | 1 Vpp differential output, 1 kHz (stretch) | at most -50 dBc | -49.2 dBc, missed (tt -55.4; fast_hot -49.9, missed) | hot_low | tran, stage 1 extracted |
 | Supply rejection | 1 kHz, nominal devices | at most 10 mV/V | 0.0077 mV/V | cold_high | psrr ac, stage 1 extracted |
-| Supply rejection | 1 kHz, 20 samples at tt | none | 8.4 to 88 mV/V, median 38 | tt | psrr ac, stage 1 extracted (`make review-psrr`) |
-| Power-up | vcc from 0 in 10 us, nominal devices | reaches the operating point | reached in 12 to 16 us | all | startup transient, stage 1 extracted |
-| Power-up | the same, 20 samples | none | reached in 53 to 500 ms at tt and 44 to 438 ms at cold_high, 20 of 20 each | tt, cold_high | startup transient, stage 1 extracted (`make review-startup`) |
+| Supply rejection | 1 kHz, 20 samples at tt | none | 2.0 to 112 mV/V, median 20 | tt | psrr ac, stage 1 extracted (`make review-psrr`) |
+| Power-up | vcc from 0 in 10 us, nominal devices | reaches the operating point | reached in 12 to 14 us | all | startup transient, stage 1 extracted |
+| Power-up | the same, 20 samples | none | reached in 49 to 584 ms at tt and 30 to 524 ms at cold_high, 20 of 20 each | tt, cold_high | startup transient, stage 1 extracted (`make review-startup`) |
+| Largest VCE through power-up | the same, 20 samples | at most 1.5 V | 1.223 V at tt; 1.557 V at cold_high, missed in 1 of 20 | cold_high | startup transient, stage 1 extracted (`make review-startup`) |
 | Model against the chain | transimpedance at 1 kHz | at most 0.5 dB | 0.169 dB | cold_high | model from block runs |
 
 The THD stretch row is missed at hot_low and fast_hot by under 1 dB. The output offset has no limit in the
@@ -130,29 +133,29 @@ the one left after trim.
 
 1. Set test low and leave the code pins at any static value.
 2. With trim at 8 (1000), measure the output common mode, (outp + outn) / 2 - vcc/2.
-3. Each trim step lowers the common mode by about 10 mV (8.8 to 11.5 mV over the corners and samples). Choose
+3. Each trim step lowers the common mode by about 10 mV (8.7 to 11.5 mV over the corners and samples). Choose
    code = 8 + round(offset / step), limited to 0 to 15, and measure again. Step once more in the same way if the result is more than half a step
    from zero.
 4. The code then holds the common mode within half a step (about 6 mV) of mid-supply, well inside the +-50 mV of
    the specification.
 
-Code 0 puts the common mode 65 to 126 mV above mid-supply and code 15 puts it 35 to 90 mV below (all corners, 20
-samples each), which covers the untrimmed spread of -17 to +40 mV at code 8. The sign-off holds every step between
+Code 0 puts the common mode 62 to 125 mV above mid-supply and code 15 puts it 35 to 94 mV below (all corners, 20
+samples each), which covers the untrimmed spread of -20 to +38 mV at code 8. The sign-off holds every step between
 5 and 15 mV and of one sign, and the span from code 0 to code 15 at least 120 mV, so a trim that does nothing or
 steps the wrong way on one bit fails.
 
-The trim moves the common mode only. The differential output offset at code 8 is -23.1 to +41.4 mV at tt (mean
-+12.7 mV, sigma 18.9 mV) over 20 samples, and the widest at any corner is -24.5 to +43.3 mV at cold_high (sigma
-20.2 mV). Nominal devices give under 1 mV. The offset is that of the servo's OTA times its attenuation of 10, and a
+The trim moves the common mode only. The differential output offset at code 8 is -34.5 to +40.0 mV at tt (mean
+-3.5 mV, sigma 20.7 mV) over 20 samples, and the widest at any corner is -37.0 to +43.4 mV at cold_high (sigma
+22.9 mV). Nominal devices give under 1 mV. The offset is that of the servo's OTA times its attenuation of 10, and a
 next stage coupled at DC must allow for it.
 
 | Corner | Differential output offset, 20 samples (mV) | Sigma (mV) |
 |---|---|---|
-| tt | -23.1 to +41.4 | 18.9 |
-| slow_cold | -24.0 to +43.2 | 20.1 |
-| fast_hot | -21.7 to +40.6 | 18.1 |
-| hot_low | -19.8 to +38.9 | 17.1 |
-| cold_high | -24.5 to +43.3 | 20.2 |
+| tt | -34.5 to +40.0 | 20.7 |
+| slow_cold | -36.2 to +42.9 | 22.6 |
+| fast_hot | -32.5 to +38.2 | 19.6 |
+| hot_low | -29.7 to +34.7 | 18.0 |
+| cold_high | -37.0 to +43.4 | 22.9 |
 
 (trim bench of the release check, stage 1 extracted.)
 
@@ -175,7 +178,7 @@ peak. The expected output is the fundamental times the transimpedance at 1 kHz:
 
 (tran bench of the release check, nominal devices, stage 1 extracted; the delivered fundamental was 203.8 to
 204.1 nA.) A tester can accept 0.27 to 0.43 V peak across the corners. Mismatch adds the injector's spread, bit 5
-from 316.9 to 323.9 nA over 100 samples (-1.0% to +1.2%), and a small spread of the gain, which the sign-off does
+from 316.7 to 324.4 nA over 100 samples (-1.0% to +1.4%), and a small spread of the gain, which the sign-off does
 not sample.
 
 The step keeps the output linear: 320 nA times the largest transimpedance is 0.70 V peak to peak differential,
@@ -185,29 +188,43 @@ With test low the isolation switches in the first stage are off, and every code 
 the code pins have no effect. The buses and the nodes next to the isolation switches sit at a dump node about
 20 mV above the input. With the code pins toggling between 0 and 63 at 1 kHz and test low (the isolation bench,
 `signoff sim review/blocks.toml isolation`, nominal devices, stage 1 extracted), those nodes move by 0.017 mV peak
-to peak at tt, 0.051 mV at fast_hot and 0.062 mV at hot_low. The 1 kHz current that reaches the input is 0.0055 pA
-at tt and fast_hot and 0.0033 pA at hot_low, which is the bench's numerical floor of a few femtoamps.
+to peak at tt, 0.052 mV at fast_hot and 0.060 mV at hot_low. The 1 kHz current that reaches the input is 0.0042 pA
+at tt, 0.0024 pA at fast_hot and 0.0018 pA at hot_low, which is the bench's numerical floor of a few femtoamps.
 
 ## Supply rejection, power-up and overload
 
 Supply rejection is the differential output per volt of 10 mV ac on vcc at 1 kHz, with the loop as the source (the
 psrr bench). With nominal devices it is 0.0024 to 0.0077 mV/V at every corner (release check), because the chain
 is symmetric and both of the transconductor's gates carry the same supply ripple. Mismatch breaks that symmetry:
-over 20 fixed-seed samples at tt the figure spreads from 8.4 to 88 mV/V, median 38 mV/V (`doc/review/psrr.txt`, make review-psrr), set
+over 20 fixed-seed samples at tt the figure spreads from 2.0 to 112 mV/V, median 20 mV/V (`doc/review/psrr.txt`, make review-psrr), set
 by stage 2's resistive tail, which turns vcc ripple into a common-mode current that pair and load mismatch make
 differential. This is listed as open.
 
 At power-up (the startup bench: vcc, the reference and the pins ramp from zero in 10 us, with the loop across the
-input, test low and trim at code 8) the chain reaches its operating point with nominal devices within 12 to 16 us
-at every corner (release check). Under mismatch the servo first has to null the offset that the loop's DC short
-leaves across the input pair. The outputs then settle within 10 mV of their operating point in 53 to 500 ms over
-20 samples at tt, and in 44 to 438 ms over 20 samples at cold_high (`doc/review/startup.txt`, make
-review-startup). The servo's integrator slews at tens of picoamps, which sets these times, and its next revision
-addresses them.
+input, test low and trim at code 8) the chain reaches its operating point with nominal devices within 12 to 14 us
+at every corner (release check). The bias needs help to get there. vbase waits for the first-stage cascode gate,
+which is fed from pve, whose current comes from vbase through the VE/rppd converter. A small NMOS from pve onto
+the converter's emitter, with its gate on the iref cascode line, starts that loop as soon as the reference flows,
+and goes subthreshold once vbase is up. The injector's dump sink is a copy of iref, so it holds the dump node
+down from the start. Through this power-up no npn13G2 sees more than 1.358 V collector-emitter (the startup
+bench's largest VCE, at cold_high on the dump follower). The supply must take 10 us or longer to rise. `make review-ramps` (`doc/review/ramps.txt`, nominal devices, stage 1
+extracted) ran ramps from 8 us to 1 ms at the five corners. All of them start, and from 9 us up the largest VCE
+stays at or under 1.460 V, while an 8 us ramp puts 1.593 V on the dump follower at cold_high.
+
+Under mismatch the servo first has to null the offset that the loop's DC short leaves across the input pair.
+The outputs then settle within 10 mV of their operating point in 49 to 584 ms over 20 samples at tt, and in 30 to
+524 ms over 20 samples at cold_high (`doc/review/startup.txt`, make review-startup). The servo's integrator slews
+at tens of picoamps, which sets these times, and its next revision addresses them. The same runs give the
+largest VCE through power-up under mismatch. At tt it stays at 1.223 V or less. At cold_high 19 samples stay at
+1.499 V or less, but sample 3 puts 1.557 V on the stage-3 pair 7 us into the ramp, when the input offset has
+pushed the outputs 0.77 V apart before the servo acts, the cut-off side's collector is near vcc, and the level
+shift is still coming up. This is listed as open.
 
 No npn13G2 sees more than 1.367 V collector-emitter at any corner, through a clipped 1 kHz sine at the output and
 a 2 mA, 100 us current impulse into the input (the vce bench), nor 1.476 V at the end trim codes (vcetrim). Every
-clamp is an npn13G2 base-collector diode, so no emitter-base junction sees more than about 0.23 V reverse. After
+clamp is an npn13G2 base-collector diode, so through the sine and the impulse no emitter-base junction sees more
+than about 0.23 V reverse. At power-up the aid lifts the converter's emitter before vbase, which puts up to 0.65 V
+reverse on its emitter-base junction (startup bench, cold_high), against a BVEBO of at least 1.0 V. After
 the impulse the servo unwinds and the differential output is back within 10 mV of its operating point in 46 to
 61 ms (the vce bench of the release check at the five corners).
 
