@@ -137,6 +137,15 @@ def hbt_extremes(plot):
     return largest, smallest_vbe, smallest_vcb
 
 
+def report_extremes(largest, smallest_vbe):
+    """Print vce_max and vbe_min from (value, device) lists, and the device of each."""
+    vce_max, vce_name = max(largest)
+    vbe_min, vbe_name = min(smallest_vbe)
+    figure("vce_max", measure.worst([value for value, _ in largest], "max"))
+    figure("vbe_min", vbe_min)
+    print(f"largest VCE {vce_max:.3f} V at {vce_name}; most negative VBE {vbe_min:.3f} V at {vbe_name}")
+
+
 # the groups whose lowest VCB the vce bench prints; a clamp's VCB is its own diode voltage
 VCB_GROUPS = {"vcb_stage1": "stage1 pair", "vcb_stage2": "stage2 pair",
               "vcb_stage3": "stage3 pair", "vcb_follower": "stage3 follower"}
@@ -154,15 +163,10 @@ def vce():
         largest += vce_list
         smallest_vbe += vbe_list
         smallest_vcb += vcb_list
-    vce_max, vce_name = max(largest)
-    vbe_min, vbe_name = min(smallest_vbe)
-    figure("vce_max", measure.worst([value for value, _ in largest], "max"))
+    report_extremes(largest, smallest_vbe)
     figure("ve1_min", measure.worst([node(sine, "xdut.inp_cell")[0], node(sine, "xdut.inn_cell")[0]], "min"))
-    figure("vbe_min", vbe_min)
     for key, group in VCB_GROUPS.items():
         figure(key, measure.worst([value for value, name in smallest_vcb if name.startswith(group)], "min"))
-
-    print(f"largest VCE {vce_max:.3f} V at {vce_name}; most negative VBE {vbe_min:.3f} V at {vbe_name}")
 
     # recovery from the end of the impulse to within 10 mV of the operating point
     output = node(impulse, "outp") - node(impulse, "outn")
@@ -329,11 +333,7 @@ def startup():
     plot = rawfile.read_plot(run_folder() / "startup.raw", "tran")
 
     largest, smallest_vbe, _ = hbt_extremes(plot)
-    vce_max, vce_name = max(largest)
-    vbe_min, vbe_name = min(smallest_vbe)
-    figure("vce_max", measure.worst([value for value, _ in largest], "max"))
-    figure("vbe_min", vbe_min)
-    print(f"largest VCE {vce_max:.3f} V at {vce_name}; most negative VBE {vbe_min:.3f} V at {vbe_name}")
+    report_extremes(largest, smallest_vbe)
 
     reference_p, reference_n = (float(np.real(reference[f"v({net})"][0])) for net in ("outp", "outn"))
     outp, outn = node(plot, "outp"), node(plot, "outn")
