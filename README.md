@@ -100,7 +100,7 @@ ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, and KLayout's Python (`$PY
 Only a last line of SIGNOFF PASS from `signoff run` is signed off; a failing item that stands in `signoff/pending`
 ends the sign-off in SIGNOFF OPEN instead, and the project's own entries there (keys without a colon) are open
 items that no check of the sign-off covers. `.ci/run` installs the Python packages (numpy, pytest, gdstk), checks
-that ngspice, signoff, the kit and KLayout's Python are there, and runs `make test`; the last CI run (2026-12-24, clean clone, empty HOME) took 25 min
+that ngspice, signoff, the kit and KLayout's Python are there, and runs `make test`; the last CI run (2026-12-24, clean clone, empty HOME) took 27 min
 on 8 cores, and its figures were identical to the release check's.
 
 `python3 doc/plots.py` redraws the datasheet's plots from the last whole sign-off run in `build/signoff/laumag`
